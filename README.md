@@ -1,0 +1,54 @@
+# crest-bound
+
+crest-bound is a cell library for the IHP SG13G2 open PDK. It carries two
+products: a dense, low-leakage 1.2 V row library (crest7) in a 7-track
+template of 2.94 um rows on a 0.48 um site, and eight ESD diode structures
+redrawn from the MOS-bounded diode paper, which protect that row on a small
+shuttle die. The layouts are Magic cells, drawn by committed Magic Tcl scripts
+from one row template, with hand-written CDL schematics. Every other view is
+rebuilt in batch mode by make.
+
+## 1. Set-up
+
+Two commands are used, and CI (`.ci/run`) calls exactly these on a clean clone.
+
+| Command     | What it does |
+|-------------|--------------|
+| `make`      | Redraws the layouts into `build/mag/` and writes `build/gds/` and `build/lef/` from the committed layouts |
+| `make test` | Runs the project's own tests, which close on one line `N passed, N failed`, then every sign-off configuration |
+
+`make views` copies the built LEF into `lef/` and the redrawn layouts into
+`cells/`. It is the only target that writes committed files, and it is run by
+hand after a change to a drawing script or the template.
+
+## 2. Tools
+
+The following tools are used where the chip machine image installs them.
+
+| Tool | Use |
+|------|-----|
+| Magic 8.3 | drawing scripts, GDS and LEF output |
+| netgen | LVS, through `signoff` |
+| ngspice 45 | benches and characterisation |
+| KLayout 0.30 with its Python module (`$PYTHON_EXE`) | template check, the PDK's DRC deck |
+| OpenROAD | the routed block |
+| `signoff` | the project's sign-off command |
+| IHP SG13G2 0.3.0 under `$PDK_ROOT` | models, DRC and LVS rules, Magic technology |
+
+`signoff run signoff/crest7.toml` judges the row library. Only a last line of
+SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed
+is listed in `signoff/pending`, which also lists every cell, structure, bench
+and fault of the plan that is not built yet.
+
+## 3. Layout
+
+| Folder | Contents |
+|--------|----------|
+| `tech/template.tcl` | every number of the row template |
+| `cells/` | committed layouts (`.mag`), CDL schematics and the drawing scripts |
+| `scripts/` | Magic view writer, site LEF writer and the template check |
+| `lef/` | committed LEF, refreshed by `make views` |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | template check tests, their cases and planted faults |
+| `benches/` | sizing and review benches |
+| `doc/` | design notes, sizing study and the design review |
