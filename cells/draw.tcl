@@ -98,7 +98,7 @@ proc pin {name index x1 y1 x2 y2 use class} {
 # ------------------------------------------------------------------------------
 
 proc frame {name sites {psd_band 1}} {
-    global site_width row_height half_rail well_edge nwell_top nwell_side_overhang psd_band_top
+    global site_name site_width row_height half_rail well_edge nwell_top nwell_side_overhang psd_band_top
     global out_dir
     file delete -force [file join $out_dir $name.mag]
     load $name
@@ -118,7 +118,7 @@ proc frame {name sites {psd_band 1}} {
     box [um 0] [um 0] [um $width] [um $row_height]
     property FIXED_BBOX [box values]
     property LEFclass CORE
-    property LEFsite crest7
+    property LEFsite $site_name
     property LEFsymmetry "X Y"
     property generated "cells/draw.tcl from tech/template.tcl; edit those, not this file"
     return $width

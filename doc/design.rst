@@ -1,0 +1,161 @@
+=====================
+crest-bound Row Cells
+=====================
+
+The crest7 row is a 7-track template of 2.94 um rows on a 0.48 um site for IHP
+SG13G2. Cells are tapless and built from the thin-oxide devices
+``sg13_lv_nmos`` and ``sg13_lv_pmos``. Each cell is drawn by a Magic Tcl
+script in ``cells/draw/`` that reads ``tech/template.tcl``, and the layouts it
+writes are committed as ``cells/*.mag``.
+
+
+1. Row Template
+===============
+
+Every number of the template is held once in ``tech/template.tcl``. The
+values in force are listed below.
+
+==========================  ===========================  ==========================================
+Item                        Value                        Reason
+==========================  ===========================  ==========================================
+Row height                  2.94 um                      7 Metal1 tracks of 0.42 um
+Site                        crest7, 0.48 x 2.94 um, Y    Metal2 pitch of the PDK's technology LEF
+Rails                       Metal1, 0.28 um, centred     0.20 um to a track-1 wire (M1.b 0.18)
+                            on the row edges
+Activ margin                0.27 um from the row edges   Gat.c 0.18 plus half of Gat.b
+N zone                      y 0.27 to 0.96 um
+P zone                      y 1.58 to 2.67 um
+NWell                       y 1.27 to 2.98 um, 0.13 um   NW.c, NW.d 0.31
+                            past each side edge
+pSD band                    x 0 to W, y 1.27 to 2.97 um  pSD.b 0.31 across the VDD edge, pSD.i 0.30
+                            in every cell with a PMOS
+P Activ from a side edge    at least 0.18 um             pSD.c 0.18 where the band ends
+Gate length                 NMOS 0.13 um, PMOS 0.14 um   leakage, section 1.2
+Gate pitch                  0.51 um contacted (0.52 um   Gat.a, Cnt.f, Cnt.a
+                            in the P zone), 0.31 um
+                            uncontacted
+Cell width                  whole sites, no wider than
+                            the nearest PDK cell
+Taps                        TAP at each row end and      LU.a, LU.b 20 um
+                            every 36 um
+==========================  ===========================  ==========================================
+
+1.1 Values Moved by Drawing
+---------------------------
+
+Three items were added to the template when the first cells were drawn. Each
+was found by the PDK's KLayout DRC deck on a cell abutted to a flipped copy of
+itself.
+
+pSD band
+  Magic writes pSD 0.18 um around P+ Activ and 0.30 um around a PFET gate. With
+  the P zone ending 0.27 um below the VDD edge, an INV_X1 under a flipped
+  INV_X1 left two pSD edges 0.18 um apart across the rail (pSD.b 0.31). Every
+  cell with a PMOS therefore carries a PSD mask hint (the Magic property
+  ``MASKHINTS_PSD``) over the full width from the well edge to 2.97 um, which
+  meets the flipped row's band. The band also makes the pSD edge exactly
+  1.27 um, as the template states. TAP has no band, because its N+ well tie
+  sits in the P zone. This is the one place where pSD is drawn in a ``.mag``.
+  Everywhere else Magic still grows it from the painted types.
+
+NWell side overhang
+  An NWell that ends on the side edge fails NW.c wherever P Activ lies less
+  than 0.31 um inside that edge. BUF_X2 needs its P Activ 0.18 um from the
+  left edge to fit three contacted gates in five sites, so NWell runs 0.13 um
+  past each side and merges with the neighbour's.
+
+P Activ from a side edge
+  The pSD band ends on the side edges, so P Activ stays 0.18 um inside them
+  (pSD.c) and Magic's own pSD never reaches past the cell.
+
+1.2 Gate Length
+---------------
+
+An inverter at the template widths (N 0.69 um, P 1.09 um) was simulated with
+the length swept from 0.13 to 0.20 um against the sizes of ``sg13g2_inv_1``
+(``doc/sizing.rst``, run ``benches/sizing/run.sh``). A longer NMOS leaks more
+in this model at both tt and ss, so the NMOS stays at 0.13 um. A 0.14 um PMOS
+cuts the tt mean leakage to 0.85 of the PDK sizes for 9.5% more rising delay.
+The gate line is 0.13 um wide below the well edge and 0.14 um above it, so
+the contacted pitch is 0.52 um in the P zone.
+
+
+2. Cells
+========
+
+The first four cells are listed below. Areas are from the goals check of
+``signoff run signoff/crest7.toml``, and the PDK figures are the cells' LEF
+sizes on its 3.78 um row.
+
+======  =====  ========  ==================  ==============  ==========================================
+Cell    Sites  Area um2  Nearest PDK cell    PDK area um2    Devices (W/L in um)
+======  =====  ========  ==================  ==============  ==========================================
+INV_X1  3      4.2336    ``sg13g2_inv_1``    5.4432          N 0.69/0.13, P 1.09/0.14
+BUF_X2  5      7.0560    ``sg13g2_buf_2``    9.0720          input N 0.69/0.13, P 1.09/0.14; output 2 x
+                                                             (N 0.69/0.13, P 1.09/0.14)
+TIEL    4      5.6448    ``sg13g2_tielo``    7.2576          N 0.42/0.13 (2), P 0.50/0.14
+TAP     2      2.8224    none                                substrate and well ties
+======  =====  ========  ==================  ==============  ==========================================
+
+The ports of each cell are given below. Every port is labelled on Metal1 in
+the top cell.
+
+======  ======  =========  ========================================
+Cell    Inputs  Outputs    Supplies
+======  ======  =========  ========================================
+INV_X1  A       Y = !A     VDD, VSS
+BUF_X2  A       X = A      VDD, VSS
+TIEL            Y = 0      VDD, VSS
+TAP                        VDD, VSS
+======  ======  =========  ========================================
+
+TIEL holds its output low through an NMOS whose gate is driven by a PMOS,
+which in turn is gated by a diode-connected NMOS. No gate connects to a rail.
+From the worst start (Y at the supply, hi low, lo high) the extracted cell
+pulls Y below 0.1 V within 0.22 ns at tt (1.20 V, 25 C), 0.39 ns at ss
+(1.08 V, 125 C) and 0.12 ns at ff (1.32 V, -40 C), run
+``benches/cells/run.sh``.
+
+TAP carries a P+ substrate tie in the N zone and an N+ well tie in the P zone,
+each joined to its rail by a Metal1 strap. The substrate tie ends 0.34 um
+below the well edge, so that its pSD stays 0.31 um from a neighbour's band
+(pSD.b).
+
+
+3. Rules for Parts Not Built Yet
+================================
+
+The following rules come from the review of the plan. They bind the parts
+when they are built, and each part stands in ``signoff/pending`` until then.
+
+3.1 ESD Leakage Figure
+----------------------
+
+Every leakage figure of an ESD structure is the total current at the pad
+terminal. The gate G is held at A for the N types and at K for the P types.
+The channel and junction parts are printed beside it as information only.
+
+The split matters for the MOS-bounded diodes. At tt, 25 C and 1.2 V the
+review bench (``benches/review/run.sh``) gives 85 pA for one ``dantenna``
+against 2.29 nA for 96 um of bounding NMOS gate drawn as 1 um fingers. The
+junction alone would meet the 1000 pA row while the pad misses it. At 125 C
+the channel part is 152 nA.
+
+3.2 Gate Finger Width
+---------------------
+
+In the same run, one 96 um wide finger leaks 15.0 nA, 6.5 times the figure of
+96 fingers of 1 um. The off current per micron of the PSP model rises with
+finger width, so a long straight bounding gate is not the same device as the
+narrow fingers of a row cell. The MOS-bounded structures must state the finger
+width that their extraction gives, and their study must say which figure the
+silicon is expected to follow.
+
+3.3 Protected Input on the Test Die
+-----------------------------------
+
+At least one block input of the test die sits on a bare bond pad that is
+guarded only by a DN_NMOS and DP_PMOS pair (pad to VDD and VSS to pad) and is
+wired to the gate of a row cell. The stand-alone structure pads stay beside
+it. Every other block pin passes through an ``sg13g2_io`` cell, whose own
+diodes would otherwise carry every strike.
