@@ -44,10 +44,12 @@ build/lef/crest7_site.lef: scripts/site_lef.tcl tech/template.tcl
 # Committed copies
 # ------------------------------------------------------------------------------
 
-views: all
+views:
+	$(MAKE) $(MAG)
+	cp $(MAG) cells/
+	$(MAKE) all
 	mkdir -p lef
 	cp $(LEF) lef/
-	cp $(MAG) cells/
 
 # ------------------------------------------------------------------------------
 # Tests

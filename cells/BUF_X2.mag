@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797757281
+timestamp 1797757889
 << nwell >>
 rect -26 254 506 596
 << nmos >>
@@ -174,5 +174,5 @@ string generated cells/draw.tcl from tech/template.tcl; edit those, not this fil
 string LEFclass CORE
 string LEFsite crest7
 string LEFsymmetry X Y
-string MASKHINTS_PSD 0 254 480 594
+string MASKHINTS_PSD 0 254 480 620
 << end >>

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797757282
+timestamp 1797757890
 << nwell >>
 rect -13 127 157 298
 << nmos >>
@@ -106,5 +106,5 @@ string generated cells/draw.tcl from tech/template.tcl; edit those, not this fil
 string LEFclass CORE
 string LEFsite crest7
 string LEFsymmetry X Y
-string MASKHINTS_PSD 0 127 144 297
+string MASKHINTS_PSD 0 127 144 310
 << end >>

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797757282
+timestamp 1797757890
 << nwell >>
 rect -13 127 109 298
 << psubdiff >>

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797757282
+timestamp 1797757890
 << nwell >>
 rect -13 127 205 298
 << nmos >>
@@ -87,5 +87,5 @@ string generated cells/draw.tcl from tech/template.tcl; edit those, not this fil
 string LEFclass CORE
 string LEFsite crest7
 string LEFsymmetry X Y
-string MASKHINTS_PSD 0 127 192 297
+string MASKHINTS_PSD 0 127 192 310
 << end >>

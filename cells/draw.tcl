@@ -5,10 +5,13 @@
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #         cells/draw.tcl
-# The cells are written to $env(CREST_MAG_DIR) (default build/mag). `make views` copies
-# them into cells/, where they are committed.
+# The cells are written to $env(CREST_MAG_DIR) (default build/mag), from the template
+# $env(CREST_TEMPLATE) (default tech/template.tcl). `make views` copies them into
+# cells/, where they are committed.
 
-source tech/template.tcl
+set template tech/template.tcl
+if {[info exists env(CREST_TEMPLATE)]} {set template $env(CREST_TEMPLATE)}
+source $template
 drc off
 snap internal
 

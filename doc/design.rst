@@ -27,9 +27,12 @@ N zone                      y 0.27 to 0.96 um
 P zone                      y 1.58 to 2.67 um
 NWell                       y 1.27 to 2.98 um, 0.13 um   NW.c, NW.d 0.31
                             past each side edge
-pSD band                    x 0 to W, y 1.27 to 2.97 um  pSD.b 0.31 across the VDD edge, pSD.i 0.30
+pSD band                    x 0 to W, y 1.27 to 3.10 um  pSD.b and pSD.a 0.31 across the VDD edge
                             in every cell with a PMOS
-P Activ from a side edge    at least 0.18 um             pSD.c 0.18 where the band ends
+Activ from a side edge      at least 0.105 um            half of Act.b
+P+ Activ from a side edge   at least 0.18 um             pSD.c 0.18 where the band ends
+GatPoly, Metal1 from a      at least 0.09 um             half of Gat.b and M1.b
+side edge (rails aside)
 Gate length                 NMOS 0.13 um, PMOS 0.14 um   leakage, section 1.2
 Gate pitch                  0.51 um contacted (0.52 um   Gat.a, Cnt.f, Cnt.a
                             in the P zone), 0.31 um
@@ -44,17 +47,19 @@ Taps                        TAP at each row end and      LU.a, LU.b 20 um
 ---------------------------
 
 Three items were added to the template when the first cells were drawn. Each
-was found by the PDK's KLayout DRC deck on a cell abutted to a flipped copy of
-itself.
+was found by the PDK's KLayout DRC deck on cells abutted in flipped rows.
 
 pSD band
   Magic writes pSD 0.18 um around P+ Activ and 0.30 um around a PFET gate. With
   the P zone ending 0.27 um below the VDD edge, an INV_X1 under a flipped
   INV_X1 left two pSD edges 0.18 um apart across the rail (pSD.b 0.31). Every
   cell with a PMOS therefore carries a PSD mask hint (the Magic property
-  ``MASKHINTS_PSD``) over the full width from the well edge to 2.97 um, which
-  meets the flipped row's band. The band also makes the pSD edge exactly
-  1.27 um, as the template states. TAP has no band, because its N+ well tie
+  ``MASKHINTS_PSD``) over the full width from the well edge to 3.10 um. Where
+  a banded cell meets a cell without the band corner to corner across the VDD
+  edge (INV_X1 beside TAP, under TAP beside a flipped INV_X1), the two bands
+  touch along their overlap only, and a band ending at 2.97 um left a 0.06 um
+  neck (pSD.a 0.31). Ending it 0.16 um past the edge makes that neck 0.32 um.
+  The band also makes the pSD edge exactly 1.27 um, as the template states. TAP has no band, because its N+ well tie
   sits in the P zone. This is the one place where pSD is drawn in a ``.mag``.
   Everywhere else Magic still grows it from the painted types.
 
@@ -66,7 +71,13 @@ NWell side overhang
 
 P Activ from a side edge
   The pSD band ends on the side edges, so P Activ stays 0.18 um inside them
-  (pSD.c) and Magic's own pSD never reaches past the cell.
+  (pSD.c) and Magic's own pSD never reaches past the cell. The other side
+  margins are half of the spacing rule, so that any two cells abut.
+
+Magic lays mask hints after it trims pSD around N+ well ties, so a hint over a
+tie would turn the tie to P+. The band is therefore the only mask hint, and it
+is drawn only in cells with a PMOS and no N+ tie. ``make test`` holds every
+committed layout to this.
 
 1.2 Gate Length
 ---------------
@@ -77,7 +88,9 @@ the length swept from 0.13 to 0.20 um against the sizes of ``sg13g2_inv_1``
 in this model at both tt and ss, so the NMOS stays at 0.13 um. A 0.14 um PMOS
 cuts the tt mean leakage to 0.85 of the PDK sizes for 9.5% more rising delay.
 The gate line is 0.13 um wide below the well edge and 0.14 um above it, so
-the contacted pitch is 0.52 um in the P zone.
+the contacted pitch is 0.52 um in the P zone. The lengths are defaults of the
+drawing scripts, not template values, so a cell that needs balanced edges
+(CLKBUF_X2) can set its own.
 
 
 2. Cells
@@ -128,12 +141,23 @@ below the well edge, so that its pSD stays 0.31 um from a neighbour's band
 The following rules come from the review of the plan. They bind the parts
 when they are built, and each part stands in ``signoff/pending`` until then.
 
-3.1 ESD Leakage Figure
+3.1 Row Gaps and FILL
+---------------------
+
+Every cell carries NWell 0.13 um past its sides, so a gap of one site leaves
+0.22 um between wells (NW.b 0.62), and a gap that meets another across the VDD
+edge leaves a neck. Every gap in a placed row must be filled, so FILL (one
+site, with NWell and no band) is built with the routed block rather than in
+release 2.
+
+3.2 ESD Leakage Figure
 ----------------------
 
 Every leakage figure of an ESD structure is the total current at the pad
 terminal. The gate G is held at A for the N types and at K for the P types.
 The channel and junction parts are printed beside it as information only.
+At 3.3 V this bias puts 3.3 V across the thin gate oxide of the bounding MOS,
+so the note on the 3.3 V figures covers the gate oxide as well as the drain.
 
 The split matters for the MOS-bounded diodes. At tt, 25 C and 1.2 V the
 review bench (``benches/review/run.sh``) gives 85 pA for one ``dantenna``
@@ -141,7 +165,7 @@ against 2.29 nA for 96 um of bounding NMOS gate drawn as 1 um fingers. The
 junction alone would meet the 1000 pA row while the pad misses it. At 125 C
 the channel part is 152 nA.
 
-3.2 Gate Finger Width
+3.3 Gate Finger Width
 ---------------------
 
 In the same run, one 96 um wide finger leaks 15.0 nA, 6.5 times the figure of
@@ -149,9 +173,16 @@ In the same run, one 96 um wide finger leaks 15.0 nA, 6.5 times the figure of
 finger width, so a long straight bounding gate is not the same device as the
 narrow fingers of a row cell. The MOS-bounded structures must state the finger
 width that their extraction gives, and their study must say which figure the
-silicon is expected to follow.
+silicon is expected to follow. The one-point hand check of the standby cost
+(W x Ioff) takes Ioff at the extracted finger width, not at 1 um. The PDK's
+process specification gives its off-current target at a 10 um wide device,
+and that is quoted beside the simulated figure.
 
-3.3 Protected Input on the Test Die
+No ESD layout carries a mask hint. A PSD hint in DN_POLY_POLY would hold pSD
+at the gate centre after the anode strip is retyped, and hide the planted
+fault.
+
+3.4 Protected Input on the Test Die
 -----------------------------------
 
 At least one block input of the test die sits on a bare bond pad that is
@@ -159,3 +190,10 @@ guarded only by a DN_NMOS and DP_PMOS pair (pad to VDD and VSS to pad) and is
 wired to the gate of a row cell. The stand-alone structure pads stay beside
 it. Every other block pin passes through an ``sg13g2_io`` cell, whose own
 diodes would otherwise carry every strike.
+
+The gates of that pair are tied to their rails with no coupling capacitor,
+because a coupled DN_NMOS gate would sink about 25 mA on every functional
+rising edge. The pin swings between VSS and the 1.2 V VDD only, since DP_PMOS
+would forward-bias into VDD from a 3.3 V level and the row gate is a thin-oxide
+device. The pair and the row cell it guards are separated by the guard rings
+that *SG13G2 Layout Rules*, section 7.2.1, asks around devices tied to a pad.

@@ -186,3 +186,89 @@ stands in ``signoff/pending``.
        gives, and their study says which figure applies.
      - Structure study and leakage bench (pending as
        ``plan:esd:finger_width``).
+
+
+4. Review of the Template Change
+================================
+
+The template change of section 2 and the rules of section 3 were read by one
+reviewer who saw only the issues, the architecture, the locked specification
+and ``doc/design.rst``. The findings and what was done with each are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A banded cell beside TAP, under a TAP beside a flipped banded cell,
+       meets the other band corner to corner. With the band ending at
+       2.97 um the bands touch over 0.06 um only (pSD.a 0.31).
+     - high
+     - Fixed. The band ends at 3.10 um, so the neck is 0.32 um. The PDK deck
+       reported 24 pSD.a places on every such pair before and none after.
+     - Signoff's abutment sample does not place this corner and passed the
+       0.06 um neck, so ``scripts/corner_abutment.py`` stands in under
+       ``make test`` (cells redrawn with the band at 3.09 um fail, at
+       3.095 um pass), and the gap is a ``tool:`` row in
+       ``signoff/pending``. The template check's case ``psd_band_short``
+       holds the band top.
+   * - C2
+     - A one-site gap leaves 0.22 um between NWells (NW.b 0.62), and gaps
+       meeting across the VDD edge leave a 0.27 um neck (NW.a 0.62).
+     - high
+     - Every gap is filled. FILL is built with the routed block.
+     - Block DRC (``plan:cell:FILL``, ``plan:block:shift_chain``).
+   * - C3
+     - N Activ and the substrate tie had no stated side margin (Act.b 0.21,
+       pSD.d 0.18).
+     - low
+     - Fixed. Activ at least 0.105 um, GatPoly and Metal1 at least 0.09 um,
+       P+ Activ at least 0.18 um from a side edge.
+     - Template check sides item with its cases (0.100 and 0.175 um fail,
+       0.105 and 0.090 um pass).
+   * - C4
+     - The protected die input left its gate connection, pin level and
+       guard rings open. A coupled gate sinks about 25 mA on every rising
+       edge, and a 3.3 V level forward-biases DP_PMOS into VDD.
+     - medium
+     - Rule written: gates tied to the rails, 0 to 1.2 V only, guard rings
+       as the layout rules ask.
+     - Die transient and DRC (``plan:die:protected_input``).
+   * - C5
+     - The plan draws two gates of about 48 um, whose off current per
+       micron lies between the 1 um and 96 um figures, so a hand check at
+       1 um models another device.
+     - medium
+     - Rule written: the hand check takes Ioff at the extracted finger
+       width, and the process specification's figure is quoted beside it.
+     - Leakage bench (``plan:esd:finger_width``).
+   * - C6
+     - With G held at A, the 3.3 V rows put 3.3 V across the thin gate oxide.
+     - low
+     - Rule written: the note of the 3.3 V figures covers the gate oxide.
+     - Structure datasheets (``plan:esd:datasheets``).
+   * - C7
+     - Magic lays mask hints after trimming pSD around N+ ties, so a hint over
+       a tie turns it P+, and a hint in DN_POLY_POLY would hide its fault.
+     - low
+     - Fixed for the row: the band is the only hint, in cells with a PMOS and
+       no N+ tie. No ESD layout carries a hint.
+     - ``make test`` hints tests on every committed layout, with five refused
+       cases.
+   * - C8
+     - A template-wide PMOS length would bind the clock buffers too.
+     - low
+     - Fixed. The lengths are defaults of the drawing scripts.
+     - CLKBUF characterisation (``plan:cell:CLKBUF_X2``).
+   * - C9
+     - Latch-up rules LU.a and LU.b might not run by default.
+     - low
+     - Wrong for this deck. Its default run reported LU.a and LU.b on a lone
+       INV_X1 before TAP was drawn.
+     - signoff drc, which places each row cell between taps.

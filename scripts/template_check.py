@@ -18,13 +18,15 @@ LAYERS = {
     "boundary": [(189, 4)],
     "metal1":   [(8, 0), (8, 2)],
     "activ":    [(1, 0)],
+    "poly":     [(5, 0)],
     "nwell":    [(31, 0)],
     "psd":      [(14, 0)],
 }
 
 KEYS = ["row_height", "site_width", "rail_width", "activ_margin",
         "n_zone_bottom", "n_zone_top", "p_zone_bottom", "p_zone_top",
-        "well_edge", "nwell_top", "nwell_side_overhang", "psd_band_top"]
+        "well_edge", "nwell_top", "nwell_side_overhang", "psd_band_top",
+        "side_activ_min", "side_pdiff_min", "side_poly_min", "side_metal1_min"]
 
 DBU       = 0.001
 TEMPLATE  = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tech",
@@ -230,6 +232,29 @@ def check_psd(template, layers, width, found):
               "x 0..W, y well_edge..psd_band_top", "well_edge", "psd_band_top")
 
 
+def check_sides(template, layers, width, found):
+    # A rail of the wrong width is the rails item's, so take the bands as drawn.
+    rails = db.Region()
+    for y in (0, template["row_height"]):
+        band = full_width_band(layers["metal1"], width, y)
+        if band:
+            rails.insert(db.Box(0, band[0], width, band[1]))
+    p_plus = layers["activ"] & layers["nwell"] & layers["psd"]
+
+    for label, region, key in (("Activ", layers["activ"], "side_activ_min"),
+                               ("P+ Activ", p_plus, "side_pdiff_min"),
+                               ("GatPoly", layers["poly"], "side_poly_min"),
+                               ("Metal1 off the rails", layers["metal1"] - rails,
+                                "side_metal1_min")):
+        if region.is_empty():
+            continue
+        box = region.bbox()
+        if box.left < template[key]:
+            found("sides", f"{label} at x {um(box.left)} from the left edge", key)
+        if width - box.right < template[key]:
+            found("sides", f"{label} at x {um(width - box.right)} from the right edge", key)
+
+
 def check_cell(template, name, layers):
     violations = []
 
@@ -244,7 +269,7 @@ def check_cell(template, name, layers):
     width = layers["boundary"].bbox().right
     check_boundary(template, layers, width, found)
     if width > 0:
-        for check in (check_rails, check_activ, check_nwell, check_psd):
+        for check in (check_rails, check_activ, check_nwell, check_psd, check_sides):
             check(template, layers, width, found)
     return violations
 

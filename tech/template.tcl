@@ -29,7 +29,7 @@ set p_zone_top              2.67
 set well_edge               1.27   ;# NWell and pSD edge (NW.c, NW.d 0.31, pSD.i, pSD.j 0.30)
 set nwell_top               2.98   ;# NW.c 0.31 above the P zone, so NWell passes the VDD edge
 set nwell_side_overhang     0.13   ;# NW.c 0.31 at P Activ 0.18 inside a side edge
-set psd_band_top            2.97   ;# pSD band from well_edge, full width, drawn as a Magic mask hint
+set psd_band_top            3.10   ;# pSD.b across the VDD edge; pSD.a 0.31 where bands meet corner to corner
 set finger_width_max        1.78   ;# N plus P Activ width per finger
 
 # ------------------------------------------------------------------------------

@@ -18,9 +18,10 @@ ROOT     = os.path.dirname(TESTS)
 CASES    = os.path.join(TESTS, "cases")
 MISSES   = os.path.join(TESTS, "misses.txt")
 CHECK    = os.path.join(ROOT, "scripts", "template_check.py")
+CORNERS  = os.path.join(ROOT, "scripts", "corner_abutment.py")
 TEMPLATE = os.path.join(ROOT, "tech", "template.tcl")
 
-ITEMS = {"boundary", "rails", "activ_margin", "zones", "nwell", "psd"}
+ITEMS = {"boundary", "rails", "activ_margin", "zones", "nwell", "psd", "sides"}
 
 # ------------------------------------------------------------------------------
 # Cases
@@ -168,6 +169,65 @@ def without_timestamp(path):
         return [line for line in handle.read().splitlines() if not line.startswith("timestamp ")]
 
 
+def read_mag(path):
+    """Paint layers, properties and the unit in um of a Magic layout."""
+    unit = 0.01
+    layers, properties = set(), {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if words[:1] == ["magscale"]:
+                unit = 0.01 * int(words[1]) / int(words[2])
+            elif words[:1] == ["<<"]:
+                layers.add(words[1])
+            elif words[:1] == ["string"] and len(words) > 1:
+                properties[words[1]] = words[2:]
+    return unit, layers, properties
+
+
+# The pSD band is the one mask hint, in a cell with a PMOS and no N+ well tie,
+# because Magic lays hints over the ties without the 0.03 um keep-off.
+def hint_test(path, template):
+    sys.path.insert(0, os.path.join(ROOT, "scripts"))
+    import template_check
+    values = template_check.read_template(template)
+    unit, layers, properties = read_mag(path)
+    hints = {key: value for key, value in properties.items() if key.startswith("MASKHINTS_")}
+    if set(hints) - {"MASKHINTS_PSD"}:
+        return f"mask hints other than PSD: {' '.join(sorted(hints))}"
+    has_pmos = "pfet" in layers or "pmos" in layers
+    if has_pmos != ("MASKHINTS_PSD" in hints):
+        return "a cell with a PMOS needs the pSD band, and only such a cell may carry it"
+    if not hints:
+        return None
+    if layers & {"nsubdiff", "nsubdiffcont", "ntapdiff", "ntapdiffcont"}:
+        return "pSD band in a cell with an N+ well tie"
+    width = float(properties["FIXED_BBOX"][2]) * unit
+    band = [round(float(word) * unit / template_check.DBU) for word in hints["MASKHINTS_PSD"]]
+    wanted = [0, values["well_edge"], round(width / template_check.DBU), values["psd_band_top"]]
+    if band != wanted:
+        return f"pSD band {band} nm, template {wanted} nm"
+    return None
+
+
+def hint_case_tests(template):
+    tests = []
+    for path in sorted(glob.glob(os.path.join(CASES, "mag", "*.mag"))):
+        name = os.path.splitext(os.path.basename(path))[0]
+
+        # clean.mag must pass, every other case must be refused
+        def test(path=path, name=name):
+            try:
+                reason = hint_test(path, template)
+            except (KeyError, IndexError, ValueError) as error:
+                reason = f"{type(error).__name__}: {error}"
+            if name == "clean":
+                return reason
+            return None if reason else "accepted"
+        tests.append((f"hints_case_{name}", test))
+    return tests
+
+
 def library_tests(template):
     tests = []
     for path in sorted(glob.glob(os.path.join(ROOT, "cells", "*.mag"))):
@@ -189,8 +249,88 @@ def library_tests(template):
                 return f"{os.path.relpath(path, ROOT)} differs from the drawing; run make views"
             return None
 
-        tests += [(f"template_{cell}", template_test), (f"drawn_{cell}", drawn_test)]
+        tests += [(f"template_{cell}", template_test), (f"drawn_{cell}", drawn_test),
+                  (f"hints_{cell}", lambda path=path: hint_test(path, template))]
     return tests
+
+# ------------------------------------------------------------------------------
+# Corner abutment, on cells redrawn from an edited template
+# ------------------------------------------------------------------------------
+
+def magic(script, **environment):
+    rcfile = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
+                          "magic", "ihp-sg13g2.magicrc")
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, script],
+                            cwd=ROOT, env={**os.environ, **environment},
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"magic {script} exit {result.returncode}")
+
+
+def redraw(template, folder, band_top, cells):
+    """GDS of the given cells drawn with the pSD band ending at band_top."""
+    with open(template) as handle:
+        text = re.sub(r"(?m)^set psd_band_top\s+\S+", f"set psd_band_top {band_top}",
+                      handle.read())
+    edited = os.path.join(folder, "template.tcl")
+    with open(edited, "w") as handle:
+        handle.write(text)
+    magic("cells/draw.tcl", CREST_TEMPLATE=edited, CREST_MAG_DIR=folder)
+    paths = []
+    for cell in cells:
+        gds = os.path.join(folder, cell + ".gds")
+        magic("scripts/views.tcl", CELL=cell, MAG_DIR=folder, GDS_OUT=gds, LEF_DIR="")
+        paths.append(gds)
+    return paths
+
+
+def run_corners(folder, *gds, environment=None):
+    result = subprocess.run([sys.executable, CORNERS, "--run-dir", os.path.join(folder, "run"),
+                             *gds], capture_output=True, text=True,
+                            env={**os.environ, **(environment or {})})
+    return result.returncode, result.stdout + result.stderr
+
+
+def corner_tests(template, folder):
+    def band(band_top, wanted_code, wanted_text):
+        def test():
+            work = os.path.join(folder, f"corners_{band_top}")
+            os.makedirs(work)
+            code, output = run_corners(work, *redraw(template, work, band_top, ["INV_X1", "TAP"]))
+            if code != wanted_code or wanted_text not in output:
+                return f"expected exit {wanted_code} with '{wanted_text}', got {code}: {output}"
+            return None
+        return test
+
+    def refused(name, wanted, *gds, environment=None):
+        def test():
+            work = os.path.join(folder, f"corners_{name}")
+            code, output = run_corners(work, *gds, environment=environment)
+            if code == 0 or wanted not in output:
+                return f"expected a refusal with '{wanted}', got exit {code}: {output}"
+            return None
+        return test
+
+    library = sorted(glob.glob(os.path.join(ROOT, "build", "gds", "*.gds")))
+    return [
+        # pSD.a 0.31 across the VDD edge needs the band 0.155 past it
+        ("corners_band_3090", band("3.09", 1, "pSD.a")),
+        ("corners_band_3095", band("3.095", 0, "no violation")),
+        ("corners_gds_missing", refused("missing", "no such file",
+                                        os.path.join(folder, "absent.gds"))),
+        ("corners_no_tap", refused("no_tap", "no tap cell", *[path for path in library
+                                                               if not path.endswith("TAP.gds")])),
+        ("corners_nokit", refused("nokit", "no PDK DRC deck", *library,
+                                  environment={"PDK_ROOT": os.path.join(folder, "nokit")})),
+    ]
+
+
+def corner_library_test():
+    library = sorted(glob.glob(os.path.join(ROOT, "build", "gds", "*.gds")))
+    if not library:
+        return "no GDS in build/gds; run make"
+    code, output = run_corners(os.path.join(ROOT, "build", "corners"), *library)
+    return None if code == 0 and "no violation" in output else f"exit {code}: {output}"
 
 # ------------------------------------------------------------------------------
 # Main
@@ -212,7 +352,9 @@ def main():
     passed = failed = missed = 0
     with tempfile.TemporaryDirectory() as folder:
         tests = case_tests(template, folder) + input_tests(template, folder)
-        for name, test in tests + library_tests(template):
+        tests += hint_case_tests(template) + corner_tests(template, folder)
+        tests += library_tests(template) + [("corners_library", corner_library_test)]
+        for name, test in tests:
             try:
                 reason = test()
             except Exception as error:

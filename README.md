@@ -46,9 +46,9 @@ and fault of the plan that is not built yet.
 |--------|----------|
 | `tech/template.tcl` | every number of the row template |
 | `cells/` | committed layouts (`.mag`), CDL schematics and the drawing scripts |
-| `scripts/` | Magic view writer, site LEF writer and the template check |
+| `scripts/` | Magic view writer, site LEF writer, the template check and the corner abutment check |
 | `lef/` | committed LEF, refreshed by `make views` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `tests/` | template check tests, their cases and planted faults |
+| `tests/` | tests of the checks, their cases and planted faults |
 | `benches/` | sizing and review benches |
 | `doc/` | design notes, sizing study and the design review |
