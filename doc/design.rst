@@ -110,6 +110,25 @@ TIEL    4      5.6448    ``sg13g2_tielo``    7.2576          N 0.42/0.13 (2), P 
 TAP     2      2.8224    none                                substrate and well ties
 ======  =====  ========  ==================  ==============  ==========================================
 
+The extracted INV_X1 and BUF_X2 were simulated beside the PDK's schematic
+netlists of ``sg13g2_inv_1`` and ``sg13g2_buf_2`` at tt, 1.20 V and 25 C, from
+one input ramp of 20 ps (20% to 80%), run ``benches/cells/run.sh``. The 50%
+delays are listed below.
+
+======  =====  ======  ===========  ===========
+Cell    Load   Edge    This cell    PDK cell
+======  =====  ======  ===========  ===========
+INV_X1  5 fF   fall    28.8 ps      28.1 ps
+INV_X1  5 fF   rise    34.2 ps      31.7 ps
+BUF_X2  10 fF  rise    65.0 ps      64.9 ps
+BUF_X2  10 fF  fall    71.6 ps      70.2 ps
+======  =====  ======  ===========  ===========
+
+The PDK netlists carry no wiring capacitance, so the comparison leans slightly
+towards them. The INV_X1 figures agree within 3% with the schematic inverter
+of the sizing study (34.8 ps rise, 29.5 ps fall), which was simulated apart
+from this bench. Full characterisation follows with the Liberty.
+
 The ports of each cell are given below. Every port is labelled on Metal1 in
 the top cell.
 

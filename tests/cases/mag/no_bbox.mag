@@ -101,7 +101,7 @@ port 3 nsew power bidirectional
 flabel metal1 0 -14 144 14 0 FreeSans 80 0 0 0 VSS
 port 4 nsew ground bidirectional
 << properties >>
-string generated cells/draw.tcl from tech/template.tcl; edit those, not this file
+string generated test case no_bbox: cells/INV_X1.mag with one edit for the hints tests
 string LEFclass CORE
 string LEFsite crest7
 string LEFsymmetry X Y
