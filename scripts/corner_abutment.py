@@ -17,7 +17,8 @@ import sys
 import klayout.db as db
 import klayout.rdb as rdb
 
-DBU = 0.001
+from template_check import DBU, InputError, read_gds
+
 GROUP_SPACE = 15.0
 
 # ------------------------------------------------------------------------------
@@ -27,16 +28,10 @@ GROUP_SPACE = 15.0
 def read_cells(paths, layout):
     cells = {}
     for path in paths:
-        if not os.path.isfile(path):
-            raise SystemExit(f"error: {path}: no such file")
-        source = db.Layout()
         try:
-            source.read(path)
-        except RuntimeError as error:
-            raise SystemExit(f"error: {path}: cannot read GDS ({error})")
-        if len(source.top_cells()) != 1:
-            raise SystemExit(f"error: {path}: expected one top cell")
-        top = source.top_cell()
+            source, top = read_gds(path)
+        except InputError as error:
+            raise SystemExit(f"error: {error}")
         cell = layout.create_cell(top.name)
         cell.copy_tree(top)
         boundary = cell.bbox_per_layer(layout.layer(189, 4))

@@ -84,7 +84,8 @@ def read_template(path):
     return {key: round(float(values[key]) / DBU) for key in KEYS}
 
 
-def read_cell(path):
+def read_gds(path):
+    """The layout and its one top cell, in database units of DBU."""
     if not os.path.isfile(path):
         raise InputError(f"{path}: no such file")
     layout = db.Layout()
@@ -98,7 +99,11 @@ def read_cell(path):
         raise InputError(f"{path}: expected one top cell, found {len(tops)}")
     if abs(layout.dbu - DBU) > 1e-9:
         raise InputError(f"{path}: database unit is {layout.dbu} um, expected {DBU}")
-    cell = tops[0]
+    return layout, tops[0]
+
+
+def read_cell(path):
+    layout, cell = read_gds(path)
 
     def region(pairs):
         indexes = [layout.find_layer(*pair) for pair in pairs]
