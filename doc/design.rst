@@ -46,8 +46,9 @@ Taps                        TAP at each row end and      LU.a, LU.b 20 um
 1.1 Values Moved by Drawing
 ---------------------------
 
-Three items were added to the template when the first cells were drawn. Each
-was found by the PDK's KLayout DRC deck on cells abutted in flipped rows.
+The items below were added to the template when the first cells were drawn.
+Each was found by the PDK's KLayout DRC deck on cells abutted in flipped rows,
+the corner case of the pSD band by the review of this change.
 
 pSD band
   Magic writes pSD 0.18 um around P+ Activ and 0.30 um around a PFET gate. With
@@ -59,9 +60,10 @@ pSD band
   edge (INV_X1 beside TAP, under TAP beside a flipped INV_X1), the two bands
   touch along their overlap only, and a band ending at 2.97 um left a 0.06 um
   neck (pSD.a 0.31). Ending it 0.16 um past the edge makes that neck 0.32 um.
-  The band also makes the pSD edge exactly 1.27 um, as the template states. TAP has no band, because its N+ well tie
-  sits in the P zone. This is the one place where pSD is drawn in a ``.mag``.
-  Everywhere else Magic still grows it from the painted types.
+  The band also makes the pSD edge exactly 1.27 um, as the template states.
+  TAP has no band, because its N+ well tie sits in the P zone. This is the one
+  place where pSD is drawn in a ``.mag``. Everywhere else Magic still grows it
+  from the painted types.
 
 NWell side overhang
   An NWell that ends on the side edge fails NW.c wherever P Activ lies less
