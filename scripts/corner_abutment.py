@@ -42,7 +42,7 @@ def read_cells(paths, layout):
 
 
 def place(top, cell, x, y, height, mirror_x, flipped):
-    """Put a cell with its lower left corner at (x, y); flipped rows hang down from y."""
+    """Put a cell in the row from y to y + height, upside down in a flipped row."""
     instance, width, _ = cell
     if flipped:
         rotation = db.Trans.R180 if mirror_x else db.Trans.M0
@@ -89,6 +89,11 @@ def run_deck(gds, run_dir):
                         "klayout", "tech", "drc", "run_drc.py")
     if not os.path.isfile(deck):
         raise SystemExit(f"error: no PDK DRC deck at {deck}")
+    # A report left by an earlier run must never stand for this one.
+    for name in os.listdir(run_dir):
+        if name.endswith(".lyrdb"):
+            os.remove(os.path.join(run_dir, name))
+
     log = os.path.join(run_dir, "deck.log")
     with open(log, "w") as handle:
         result = subprocess.run(["python3", deck, f"--path={gds}", "--topcell=CORNERS",

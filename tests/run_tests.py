@@ -12,6 +12,11 @@ import sys
 import tempfile
 
 import klayout.db as db
+import klayout.rdb as rdb
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                "scripts"))
+import template_check
 
 TESTS    = os.path.dirname(os.path.abspath(__file__))
 ROOT     = os.path.dirname(TESTS)
@@ -188,8 +193,6 @@ def read_mag(path):
 # The pSD band is the one mask hint, in a cell with a PMOS and no N+ well tie,
 # because Magic lays hints over the ties without the 0.03 um keep-off.
 def hint_test(path, template):
-    sys.path.insert(0, os.path.join(ROOT, "scripts"))
-    import template_check
     values = template_check.read_template(template)
     unit, layers, properties = read_mag(path)
     hints = {key: value for key, value in properties.items() if key.startswith("MASKHINTS_")}
@@ -311,6 +314,22 @@ def corner_tests(template, folder):
             return None
         return test
 
+    # a deck that writes no report, over a folder holding an earlier clean one
+    def no_report():
+        kit = os.path.join(folder, "silent_kit")
+        deck = os.path.join(kit, "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc")
+        os.makedirs(deck)
+        with open(os.path.join(deck, "run_drc.py"), "w") as handle:
+            handle.write("import sys\nsys.exit(0)\n")
+        work = os.path.join(folder, "corners_no_report")
+        os.makedirs(os.path.join(work, "run"))
+        empty = rdb.ReportDatabase("earlier run")
+        empty.save(os.path.join(work, "run", "corners_CORNERS_full.lyrdb"))
+        code, output = run_corners(work, *library, environment={"PDK_ROOT": kit})
+        if code == 0 or "0 reports" not in output:
+            return f"expected a refusal with '0 reports', got exit {code}: {output}"
+        return None
+
     library = sorted(glob.glob(os.path.join(ROOT, "build", "gds", "*.gds")))
     return [
         # pSD.a 0.31 across the VDD edge needs the band 0.155 past it
@@ -322,6 +341,7 @@ def corner_tests(template, folder):
                                                                if not path.endswith("TAP.gds")])),
         ("corners_nokit", refused("nokit", "no PDK DRC deck", *library,
                                   environment={"PDK_ROOT": os.path.join(folder, "nokit")})),
+        ("corners_no_report", no_report),
     ]
 
 
