@@ -4,6 +4,7 @@
 
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
+FLOW_HOME ?= /opt/orfs/flow
 export PDK_ROOT
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -23,8 +24,16 @@ TT_LIB    := $(foreach pair,$(filter tt:%,$(LIBRARIES)),$(word 2,$(subst :, ,$(p
 EXTRACTED := $(sort $(foreach deck,$(DECKS),build/extracted/$(firstword $(subst /, ,$(deck))).spice))
 
 GDS  := $(CELLS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds)
-LEF  := $(CELLS:%=build/lef/%.lef) build/lef/crest7_site.lef
+LEF  := $(CELLS:%=build/lef/%.lef) build/lef/crest7_site.lef build/lef/crest7.lef
 MAG  := $(CELLS:%=build/mag/%.mag)
+
+# Routed block: OpenROAD flow scripts on the platform folder, in its own make
+# so that none of this make's variables or job slots reach it
+BLOCK         := build/block/6_final.odb build/block/6_final.gds
+BLOCK_FLOW    := build/block/flow
+BLOCK_RESULTS := $(BLOCK_FLOW)/results/crest7/chain/base
+BLOCK_CORES   ?= $(shell nproc)
+ORFS          := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f $(FLOW_HOME)/Makefile
 
 # Every target but clean needs the kit: stop before anything is written.
 ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
@@ -33,11 +42,11 @@ $(error PDK_ROOT is $(PDK_ROOT), and the Magic technology file $(MAGICRC) is mis
 endif
 endif
 
-.PHONY: all views test test-own test-signoff clean
+.PHONY: all views block test test-own test-signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: $(GDS) $(LEF) $(MAG) $(LIBS) build/verilog/crest7.v
+all: $(GDS) $(LEF) $(MAG) $(LIBS) build/verilog/crest7.v $(BLOCK)
 
 # ------------------------------------------------------------------------------
 # Layouts redrawn from the drawing scripts
@@ -64,6 +73,10 @@ build/gds/%.gds build/lef/%.lef &: cells/%.mag scripts/views.tcl scripts/view_ch
 build/lef/crest7_site.lef: scripts/site_lef.tcl tech/template.tcl
 	@mkdir -p build/lef
 	tclsh scripts/site_lef.tcl $@ && test -s $@ || { rm -f $@; exit 1; }
+
+# the one library LEF that the platform names
+build/lef/crest7.lef: build/lef/crest7_site.lef $(CELLS:%=build/lef/%.lef) scripts/merge_lef.tcl
+	tclsh scripts/merge_lef.tcl $@ build/lef/crest7_site.lef $(CELLS:%=build/lef/%.lef)
 
 # a flat array of committed cells, with the ties of each as drawn
 $(ARRAYS:%=build/gds/%.gds): build/gds/%.gds: scripts/array.tcl scripts/run_step.sh
@@ -102,6 +115,19 @@ build/lib/%.lib: $$(call corner_decks,$$(word 2,$$(subst _, ,$$*))) \
 # leaves the delays alone
 build/verilog/crest7.v: lib/$(TT_LIB) char/verilog.tcl char/cells.tcl char/table.tcl
 	tclsh char/verilog.tcl lib/$(TT_LIB) $@
+
+# ------------------------------------------------------------------------------
+# Routed block
+# ------------------------------------------------------------------------------
+
+block: $(BLOCK)
+
+$(BLOCK) &: block/config.mk block/chain.v block/chain.sdc $(wildcard platform/crest7/*) \
+            $(CELLS:%=build/gds/%.gds) build/lef/crest7.lef $(LIBS) scripts/run_step.sh
+	rm -rf build/block && mkdir -p build/block
+	$(STEP) build/log/block.log $(ORFS) DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	    WORK_HOME=$(CURDIR)/$(BLOCK_FLOW) NUM_CORES=$(BLOCK_CORES) finish
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
 
 # ------------------------------------------------------------------------------
 # Committed copies, only of views that were drawn whole and have changed

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797757889
+timestamp 1797778896
 << nwell >>
 rect -26 254 506 596
 << nmos >>
@@ -140,17 +140,19 @@ rect 214 246 246 256
 rect 316 400 332 432
 rect 284 364 332 400
 rect 316 332 332 364
+rect 284 284 332 332
+rect 388 500 420 560
+rect 388 432 420 468
+rect 388 364 420 400
+rect 388 322 420 332
 rect 118 220 178 230
+rect 284 220 358 284
 rect 50 106 82 142
 rect 50 64 82 74
 rect 167 174 199 184
 rect 167 106 199 142
 rect 167 28 199 74
-rect 284 174 332 332
-rect 388 500 420 560
-rect 388 432 420 468
-rect 388 364 420 400
-rect 388 322 420 332
+rect 284 174 332 220
 rect 316 142 332 174
 rect 284 106 332 142
 rect 316 74 332 106
@@ -163,6 +165,8 @@ rect 0 -28 480 28
 flabel metal1 118 220 178 292 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
 flabel metal1 284 64 332 510 0 FreeSans 160 0 0 0 X
+port 2 nsew signal output
+flabel metal1 332 220 358 284 0 FreeSans 160 0 0 0 X
 port 2 nsew signal output
 flabel metal1 0 560 480 616 0 FreeSans 160 0 0 0 VDD
 port 3 nsew power bidirectional

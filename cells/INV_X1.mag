@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797757890
+timestamp 1797778896
 << nwell >>
 rect -13 127 157 298
 << nmos >>
@@ -79,13 +79,15 @@ rect 84 216 108 234
 rect 100 200 108 216
 rect 84 182 108 200
 rect 100 166 108 182
+rect 84 142 108 166
 rect 20 131 65 136
 rect 20 115 49 131
 rect 20 110 65 115
+rect 84 110 131 142
 rect 32 87 48 92
 rect 32 53 48 71
 rect 32 14 48 37
-rect 84 87 108 166
+rect 84 87 108 110
 rect 100 71 108 87
 rect 84 53 108 71
 rect 100 37 108 53
@@ -95,6 +97,8 @@ rect 0 -14 144 14
 flabel metal1 20 110 65 136 0 FreeSans 80 0 0 0 A
 port 1 nsew signal input
 flabel metal1 84 32 108 255 0 FreeSans 80 0 0 0 Y
+port 2 nsew signal output
+flabel metal1 108 110 131 142 0 FreeSans 80 0 0 0 Y
 port 2 nsew signal output
 flabel metal1 0 280 144 308 0 FreeSans 80 0 0 0 VDD
 port 3 nsew power bidirectional

@@ -570,10 +570,12 @@ proc templates {} {
         set slews [dict get $info slews]
         set loads [dict get $info loads]
         set size "[llength $slews]x[llength $loads]"
-        foreach {group name} [list lu_table_template ${cell}_$size \
-                                   power_lut_template ${cell}_energy_$size] {
+        # a power template names the slew input_transition_time, and
+        # OpenSTA refuses any other name there
+        foreach {group name slew} [list lu_table_template ${cell}_$size input_net_transition \
+                                        power_lut_template ${cell}_energy_$size input_transition_time] {
             append text "  $group ($name) \{\n"
-            append text "    variable_1 : input_net_transition;\n"
+            append text "    variable_1 : $slew;\n"
             append text "    variable_2 : total_output_net_capacitance;\n"
             append text "    index_1 (\"[row_list $slews]\");\n"
             append text "    index_2 (\"[row_list $loads]\");\n  \}\n"

@@ -70,6 +70,12 @@ rect poly [expr {$n1_x - $pad}] [expr {$n1_y - $pad}] [expr {$x_g3 + $gate_p}] [
 set x_left  [expr {$x_out - $h}]
 set x_right [expr {$x_out + $h + 0.08}]
 rect metal1 $x_left [expr {$n_cut - $m1_endcap}] $x_right [expr {$p_top + $m1_endcap}]
+# a stub between the outer source straps, over the 1.68 um routing column and
+# the 1.26 um track, so that Via1 lands on the grid in every flip
+set stub_bottom 1.10
+set stub_top    1.42
+set stub_right  1.79
+rect metal1 $x_right $stub_bottom $stub_right $stub_top
 
 # input
 set a_y 1.23
@@ -82,5 +88,6 @@ rect metal1 [expr {$a_x - $h}] $a_bottom $a_right $a_top
 
 pin A 1 [expr {$a_x - $h}] $a_bottom $a_right $a_top signal input
 pin X 2 $x_left [expr {$n_cut - $m1_endcap}] $x_right [expr {$p_top + $m1_endcap}] signal output
+pin X 2 $x_right $stub_bottom $stub_right $stub_top signal output
 rail_pins $width 3
 finish BUF_X2

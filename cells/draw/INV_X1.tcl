@@ -33,6 +33,12 @@ rect metal1 [expr {$x_source - $h}] $p_top [expr {$x_source + $h}] $row_height
 set y_left   [expr {$x_drain - $h}]
 set y_right  [expr {$x_drain + $h + 0.08}]
 rect metal1 $y_left [expr {$n_cut - $m1_endcap}] $y_right [expr {$p_top + $m1_endcap}]
+# a stub in the gap between the zones, over the 1.20 um routing column and the
+# 1.26 um track, so that Via1 lands on the grid in every flip
+set stub_bottom 1.10
+set stub_top    1.42
+set stub_right  1.31
+rect metal1 $y_right $stub_bottom $stub_right $stub_top
 
 # input, on a poly pad left of the gate
 set a_x [expr {$x_gate + $gate_n - $h - $cut_poly}]
@@ -43,5 +49,6 @@ rect metal1 0.20 [expr {$a_y - $h - $m1_endcap}] $a_right [expr {$a_y + $h + $m1
 
 pin A 1 0.20 [expr {$a_y - $h - $m1_endcap}] $a_right [expr {$a_y + $h + $m1_endcap}] signal input
 pin Y 2 $y_left [expr {$n_cut - $m1_endcap}] $y_right [expr {$p_top + $m1_endcap}] signal output
+pin Y 2 $y_right $stub_bottom $stub_right $stub_top signal output
 rail_pins $width 3
 finish INV_X1

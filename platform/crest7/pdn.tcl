@@ -1,0 +1,30 @@
+# ------------------------------------------------------------------------------
+# pdn.tcl    crest7 power grid
+# ------------------------------------------------------------------------------
+
+# ------------------------------------------------------------------------------
+# Global connections
+# ------------------------------------------------------------------------------
+
+add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+global_connect
+
+set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
+
+# ------------------------------------------------------------------------------
+# Core grid
+# ------------------------------------------------------------------------------
+
+# Metal2 to Metal5 stay free of power, so no strap covers a pin. The followpins
+# take the cells' 0.28 um rails, because wider ones break M1.b beside the pins.
+define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1 TopMetal2}
+add_pdn_ring   -grid {grid} -layers {TopMetal1 TopMetal2} -widths {5.0} -spacings {2.0} \
+    -core_offsets {4.5} -connect_to_pads
+add_pdn_stripe -grid {grid} -layer {Metal1}    -width {0.28} -followpins -extend_to_core_ring
+add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.20} -pitch {75.6} -offset {13.6} \
+    -extend_to_core_ring
+add_pdn_stripe -grid {grid} -layer {TopMetal2} -width {2.20} -pitch {75.6} -offset {13.6} \
+    -extend_to_core_ring
+add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}
+add_pdn_connect -grid {grid} -layers {TopMetal1 TopMetal2}

@@ -1,0 +1,8 @@
+# ------------------------------------------------------------------------------
+# tapcell.tcl    crest7 well taps
+# ------------------------------------------------------------------------------
+
+# At 18 um every point of a row lies within the latch-up distance of a tap,
+# where 36 left alternate rows with their end taps alone.
+cut_rows
+tapcell -tapcell_master TAP -distance 18
