@@ -42,7 +42,7 @@ $(error PDK_ROOT is $(PDK_ROOT), and the Magic technology file $(MAGICRC) is mis
 endif
 endif
 
-.PHONY: all views block test test-own test-signoff clean
+.PHONY: all views block test test-own test-signoff check-power clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -149,8 +149,18 @@ views:
 
 test: test-own test-signoff
 
-test-own: all
+test-own: all check-power
 	$(PYTHON_EXE) tests/run_tests.py
+
+# signoff's liberty check reads each file, but only a power report reads the
+# energy tables' axes
+check-power: $(LIBS)
+	@for lib in $(LIBS); do \
+	    LIBERTY=$$lib sta -no_init -exit tests/sta_power.tcl > $$lib.power 2>&1 \
+	        && awk '/^Total/ { found = 1; if ($$2 > 0 && $$3 > 0) good = 1 } END { exit !good }' $$lib.power \
+	        || { echo "check-power: OpenSTA gave no power report from $$lib"; tail -3 $$lib.power; exit 1; }; \
+	    echo "check-power: $$lib: $$(grep -E '^Total' $$lib.power)"; \
+	done
 
 test-signoff: all
 	signoff run signoff/crest7.toml

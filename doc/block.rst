@@ -3,99 +3,146 @@ crest7 Platform and Block Plan
 =============================
 
 The crest7 cells are placed and routed in a real block through a platform
-folder that OpenROAD flow scripts read as it is. This plan is written before
-the folder and the flow exist, so that it can be read for failing cases first.
-The review of this plan, section 6 of the design review table, found twelve
-cases that break it as written (a list in place of one LEF, platform scripts
-that the flow does not pick up, the tie-high repair with no tie-high cell,
-buffer removal outside global placement, and the GDS merge's layer map among
-them). The plan is to be revised by those rows before the folder is built.
-Its numbers come from a probe that routed a 64-cell chain of BUF_X2, INV_X1
-and TIEL with a scratch Liberty, as the issue that asks for the block records
-them.
+folder that OpenROAD flow scripts read as it is. A user points
+``PLATFORM_DIR`` at ``platform/crest7`` after ``make`` has written the cell
+views under ``build/``. The first plan was read for failing cases before the
+folder existed, and its twelve findings are rows B1 to B12 of section 6 of the
+design review. This revision carries their fixes, and one departure from the
+architecture's track offset, given in section 2.
 
 
 1. Platform Folder
 ==================
 
-``platform/crest7/`` holds what the flow reads, and a user points
-``PLATFORM_DIR`` at it. Files of the PDK are named by path under
-``$PDK_ROOT`` and never copied into the repository.
+The folder holds only the platform's own scripts. Files of the PDK are named
+by path under ``$PDK_ROOT``, and the cell views by path under the project's
+``build/`` folder, which ``CREST7_VIEWS`` can move.
 
 ===================  ==========================================================
 File                 Contents
 ===================  ==========================================================
-``config.mk``        the platform's settings, listed in section 2
-``make_tracks.tcl``  Metal1 to Metal5 tracks at 0.48 um in x and 0.42 um in y,
-                     with no offset
-``pdn.tcl``          Metal1 followpins 0.28 um wide on the rails, Metal2 and
-                     upper straps, connected to VDD and VSS
-``tapcell.tcl``      ``tapcell -distance 18`` with TAP, and no endcap
-``crest7.map``       the layer map that the flow's GDS merge reads, found
-                     beside the platform's ``.lyt``
-``sg13g2.lyt``       a copy made at build time from the PDK's technology,
-                     outside the repository, so that the merge finds it
+``config.mk``        every setting that the flow scripts read from a platform,
+                     with no include of the stock ihp-sg13g2 platform
+``make_tracks.tcl``  Metal1 to Metal5 tracks, 0.48 um columns and 0.42 um rows
+``pdn.tcl``          the stock topology (TopMetal1 and TopMetal2 ring and
+                     stripes with pins, Metal1 followpins joined straight to
+                     TopMetal1) with 0.28 um followpins
+``tapcell.tcl``      ``cut_rows`` and ``tapcell -tapcell_master TAP -distance 18``
+``setRC.tcl``        wire RC of Metal2 to Metal5 from the kit's technology LEF
+``README.md``        how to build the views first and point the flow at them
 ===================  ==========================================================
 
+The views that the flow reads are built by ``make`` in the project root.
 
-2. Settings
-===========
+=====================  ========================================================
+Setting                Value
+=====================  ========================================================
+``TECH_LEF``           the PDK's ``sg13g2_tech.lef``
+``SC_LEF``             ``build/lef/crest7.lef``, the site and the five macros
+                       in one file, written by ``scripts/merge_lef.tcl``
+``GDS_FILES``          ``build/gds/CELL.gds`` for INV_X1, BUF_X2, TAP, TIEL
+                       and FILL
+``CORNERS``            ``tt ss``, with ``TT_LIB_FILES`` and ``SS_LIB_FILES``
+                       from ``build/lib``. ``LIB_FILES`` is the tt file
+``PLACE_SITE``         ``crest7``
+``FILL_CELLS``         FILL
+``TIELO_CELL_AND_PORT``  TIEL Y
+``SKIP_REPAIR_TIE_FANOUT``  1, because the repair needs a tie-high cell and
+                       TIEH is not drawn
+``DONT_USE_CELLS``     empty, exported because three steps pass it to
+                       ``set_dont_use``
+``KLAYOUT_TECH_FILE``  the PDK's ``sg13g2.lyt``, read in place as a template
+``GDS_LAYER_MAP``      the PDK's ``sg13g2.map``, which the merge uses in place
+                       of the template's relative map path
+``CORE_MARGIN``        20.16 um, 42 columns, for designs sized by utilisation
+=====================  ========================================================
 
-The settings below differ from the stock ihp-sg13g2 platform. Each value is
-set in the platform or in the design's ``config.mk``, never by editing a
-result.
 
-========================  =====================================================
-Setting                   Value and reason
-========================  =====================================================
-``TECH_LEF``              the PDK's ``sg13g2_tech.lef``
-``SC_LEF``                ``lef/*.lef`` of crest7 and ``lef/crest7_site.lef``
-``LIB_FILES``             ``lib/crest7_tt_1p20V_25C.lib``; the ss Liberty as
-                          the slow corner
-``GDS_FILES``             ``build/gds/*.gds`` of the row cells
-``PLACE_SITE``            ``crest7``
-``TAP_CELL_NAME``         TAP, every 18 um, which keeps every point within
-                          35.5 um of a tap where 36 left alternate rows with end
-                          taps only
-``FILL_CELLS``            FILL only
-``TIELO_CELL_AND_PORT``   TIEL Y. There is no tie-high cell until TIEH exists,
-                          so the design ties no input high
-``MIN_BUF_CELL_AND_PORTS``  BUF_X2 A X
-``DONT_USE_CELLS``        none of the row cells
-``GPL_TIMING_DRIVEN``     0, because timing-driven placement removed every
-                          BUF_X2 of the chain (RSZ-0026)
-========================  =====================================================
+2. Tracks and Pins
+==================
+
+Tracks are counted from the die origin. Rows are 2.94 um high, seven tracks
+of 0.42 um, so a pin that covers a track in one flip covers one in the other.
+Columns are 0.48 um apart with a 0.24 um offset, at the site centres, and a
+column maps onto a column under a flip because every cell is a whole number of
+sites wide. Both hold only when the core origin lies on 0.48 um in x and on a
+whole row in y. The floorplan lifts the core to a whole row by itself.
+
+The architecture names columns with no offset, on the site edges. With those,
+BUF_X2.A and TIEL.Y cover no column, and the router reached them half a track
+off (B10). The offset of 0.24 um puts both on a column as drawn, and leaves
+INV_X1.Y and BUF_X2.X off a column. These two outputs have a Metal1 stub in the
+gap between the N and P zones, which covers the 1.20 um column of INV_X1 and
+the 1.68 um column of BUF_X2 at the 1.26 um track, with room for a Via1 landing
+0.21 um by 0.29 um clear of the rail straps (M1.b). Moving two output stubs
+costs less than rebuilding the BUF_X2 input, which is boxed in by the n1 wire
+on both sides.
+
+====================  ==============  ========================================
+Pin                   Metal1 x, um    Column, um
+====================  ==============  ========================================
+INV_X1.A              0.20 to 0.65    0.24
+INV_X1.Y              0.84 to 1.31    1.20, through the stub
+BUF_X2.A              0.59 to 0.89    0.72
+BUF_X2.X              1.42 to 1.79    1.68, through the stub
+TIEL.Y                0.19 to 0.40    0.24
+====================  ==============  ========================================
 
 
 3. Block
 ========
 
-The block is a chain of buffers and inverters that uses every row cell:
-INV_X1 and BUF_X2 in the chain, TIEL on a tied input, and TAP and FILL from the
-flow. Its netlist is a committed source in ``block/chain.v``, and the flow
-starts from it without synthesis, so that every buffer stays. ``make block``
-builds it into ``build/block/``, and CI builds it on every run.
-``signoff/crest7.toml`` names ``build/block/6_final.odb`` and
-``build/block/6_final.gds`` under ``[routed]``, and signoff's routed check
-judges DRC and LVS of the whole block.
+The block is a chain of buffers and inverters that uses every row cell. Each
+of 32 chains runs from ``in[i]`` through 16 BUF_X2 and 16 INV_X1 stages in
+turn to ``out[i]``. Beside it a TIEL holds the input of one INV_X1 low, whose
+output is ``tied[i]``, so every branch ends on a port and no stage is dead
+logic. TAP and FILL come from the flow.
+
+``block/chain.tcl`` writes the netlist ``block/chain.v`` and the same netlist
+with the kit's cells, ``block/chain_kit.v``. Both are committed. The flow
+starts from the netlist through ``SYNTH_NETLIST_FILES``, so synthesis keeps
+every stage, and ``block/config.mk`` holds the design's settings.
+
+======================  ======================================================
+Setting                 Value and reason
+======================  ======================================================
+``DIE_AREA``            0 0 141.12 141.12
+``CORE_AREA``           20.16 20.58 120.96 120.54, 210 sites by 34 rows. The
+                        stock power ring and 75.6 um stripes need a core of
+                        about 100 um (PDN-0185 on a 44 um core)
+``GPL_TIMING_DRIVEN``   0, because timing-driven placement removed every BUF_X2
+``SKIP_BUFFER_REMOVAL``  1, read by the timing repair of floorplan, CTS and
+                        global route
+``DONT_BUFFER_PORTS``   1
+``DETAILED_ROUTE_END_ITERATION``  20, so that a pin that cannot be cleared
+                        stops the route instead of spinning through 64 passes
+``SDC_FILE``            ``block/chain.sdc``, a 10 ns virtual clock from port to
+                        port
+======================  ======================================================
+
+``make block`` runs the flow in a make of its own, with ``WORK_HOME`` under
+``build/block/flow`` and ``NUM_CORES`` from ``nproc``, and copies
+``6_final.odb`` and ``6_final.gds`` to ``build/block/``, where ``[routed]`` in
+``signoff/crest7.toml`` reads them. ``make`` builds the block with every other
+view, so CI builds it on every run.
 
 
 4. Measurements
 ===============
 
 The block's utilisation, the wall time of each flow step, the wirelength and
-the router's first-pass violation count are printed by the flow's own
-reports. The same chain, with ``sg13g2_inv_1``, ``sg13g2_buf_2`` and
-``sg13g2_tielo``, is routed in the stock ihp-sg13g2 platform in the same run,
-and the two core areas give the area ratio.
+the router's violation count after its first pass are read from the flow's
+logs. The same netlist with ``sg13g2_inv_1``, ``sg13g2_buf_2`` and
+``sg13g2_tielo`` is routed in the stock ihp-sg13g2 platform with the same
+design settings, and the two core areas give the area ratio.
 
 
-5. Known Risks From the Probe
-=============================
+5. Known Risks
+==============
 
-- BUF_X2.A and TIEL.Y cover no 0.48 um column in any flip, and the router
-  reached them half a track off.
-- The stock followpins of 0.44 um gave 212 M1.b markers that the router did
-  not report.
-- Without a filler, the gaps split the NWell into untied islands (LU.a, NW.b1,
-  NW.a, NBL.d, and floating PMOS bodies in LVS).
+- Without a filler the gaps between cells split the NWell into islands with
+  no tie (LU.a, NW.b1, NW.a, NBL.d, and floating PMOS bodies in LVS). FILL
+  closes every gap.
+- Followpins wider than the cells' 0.28 um rails give M1.b markers that the
+  router does not report.
+- A core origin off the column or row pitch puts every pin off its track.

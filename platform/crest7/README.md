@@ -1,0 +1,34 @@
+# crest7 platform for OpenROAD flow scripts
+
+This folder is an OpenROAD flow scripts platform for the crest7 row library on
+IHP SG13G2. It holds the platform's own scripts and names every other file by
+path: the kit's technology LEF, layer map and KLayout technology under
+`$PDK_ROOT/ihp-sg13g2`, and the crest7 LEF, Liberty and GDS under the project's
+`build/` folder.
+
+## Set-up
+
+No GDS is committed, so the cell views are built first, in the project root:
+
+    make
+
+This writes `build/lef/crest7.lef`, `build/lib/crest7_tt_1p20V_25C.lib`,
+`build/lib/crest7_ss_1p08V_125C.lib` and `build/gds/CELL.gds`. A design then
+names the platform in its `config.mk`:
+
+    export PLATFORM     = crest7
+    export PLATFORM_DIR = /path/to/crest-bound/platform/crest7
+
+Set `CREST7_VIEWS` to read the views from another folder with the same layout.
+
+## Rules for a design
+
+| Setting | Value |
+|---|---|
+| core origin | on 0.48 um in x; the floorplan lifts it to a whole 2.94 um row in y |
+| core size | about 100 um or more, for the TopMetal1 and TopMetal2 ring and stripes |
+| netlist | from `SYNTH_NETLIST_FILES`; the library has no logic beyond INV_X1 and BUF_X2 |
+| tie-high | none until TIEH is drawn; tie inputs low, each with its own TIEL |
+| timing | tt and ss through `CORNERS` |
+
+`block/config.mk` in the project is a working example.
