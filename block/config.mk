@@ -7,7 +7,7 @@ BLOCK_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 export DESIGN_NAME     = chain
 export DESIGN_NICKNAME = chain
 export PLATFORM        = crest7
-export PLATFORM_DIR   ?= $(abspath $(BLOCK_DIR)../platform/crest7)
+export PLATFORM_DIR    = $(abspath $(BLOCK_DIR)../platform/crest7)
 
 # The flow starts from the committed netlist, so synthesis keeps every stage.
 export SYNTH_NETLIST_FILES = $(BLOCK_DIR)chain.v

@@ -1,6 +1,6 @@
-=============================
+==============================
 crest7 Platform and Block Plan
-=============================
+==============================
 
 The crest7 cells are placed and routed in a real block through a platform
 folder that OpenROAD flow scripts read as it is. A user points
@@ -34,28 +34,28 @@ File                 Contents
 
 The views that the flow reads are built by ``make`` in the project root.
 
-=====================  ========================================================
-Setting                Value
-=====================  ========================================================
-``TECH_LEF``           the PDK's ``sg13g2_tech.lef``
-``SC_LEF``             ``build/lef/crest7.lef``, the site and the five macros
-                       in one file, written by ``scripts/merge_lef.tcl``
-``GDS_FILES``          ``build/gds/CELL.gds`` for INV_X1, BUF_X2, TAP, TIEL
-                       and FILL
-``CORNERS``            ``tt ss``, with ``TT_LIB_FILES`` and ``SS_LIB_FILES``
-                       from ``build/lib``. ``LIB_FILES`` is the tt file
-``PLACE_SITE``         ``crest7``
-``FILL_CELLS``         FILL
-``TIELO_CELL_AND_PORT``  TIEL Y
+==========================  ========================================================
+Setting                     Value
+==========================  ========================================================
+``TECH_LEF``                the PDK's ``sg13g2_tech.lef``
+``SC_LEF``                  ``build/lef/crest7.lef``, the site and the five macros
+                            in one file, written by ``scripts/merge_lef.tcl``
+``GDS_FILES``               ``build/gds/CELL.gds`` for INV_X1, BUF_X2, TAP, TIEL
+                            and FILL
+``CORNERS``                 ``tt ss``, with ``TT_LIB_FILES`` and ``SS_LIB_FILES``
+                            from ``build/lib``. ``LIB_FILES`` is the tt file
+``PLACE_SITE``              ``crest7``
+``FILL_CELLS``              FILL
+``TIELO_CELL_AND_PORT``     TIEL Y
 ``SKIP_REPAIR_TIE_FANOUT``  1, because the repair needs a tie-high cell and
-                       TIEH is not drawn
-``DONT_USE_CELLS``     empty, exported because three steps pass it to
-                       ``set_dont_use``
-``KLAYOUT_TECH_FILE``  the PDK's ``sg13g2.lyt``, read in place as a template
-``GDS_LAYER_MAP``      the PDK's ``sg13g2.map``, which the merge uses in place
-                       of the template's relative map path
-``CORE_MARGIN``        20.16 um, 42 columns, for designs sized by utilisation
-=====================  ========================================================
+                            TIEH is not drawn
+``DONT_USE_CELLS``          empty, exported because three steps pass it to
+                            ``set_dont_use``
+``KLAYOUT_TECH_FILE``       the PDK's ``sg13g2.lyt``, read in place as a template
+``GDS_LAYER_MAP``           the PDK's ``sg13g2.map``, which the merge uses in place
+                            of the template's relative map path
+``CORE_MARGIN``             20.16 um, 42 columns, for designs sized by utilisation
+==========================  ========================================================
 
 
 2. Tracks and Pins
@@ -103,22 +103,22 @@ with the kit's cells, ``block/chain_kit.v``. Both are committed. The flow
 starts from the netlist through ``SYNTH_NETLIST_FILES``, so synthesis keeps
 every stage, and ``block/config.mk`` holds the design's settings.
 
-======================  ======================================================
-Setting                 Value and reason
-======================  ======================================================
-``DIE_AREA``            0 0 141.12 141.12
-``CORE_AREA``           20.16 20.58 120.96 120.54, 210 sites by 34 rows. The
-                        stock power ring and 75.6 um stripes need a core of
-                        about 100 um (PDN-0185 on a 44 um core)
-``GPL_TIMING_DRIVEN``   0, because timing-driven placement removed every BUF_X2
-``SKIP_BUFFER_REMOVAL``  1, read by the timing repair of floorplan, CTS and
-                        global route
-``DONT_BUFFER_PORTS``   1
+================================  ======================================================
+Setting                           Value and reason
+================================  ======================================================
+``DIE_AREA``                      0 0 141.12 141.12
+``CORE_AREA``                     20.16 20.58 120.96 120.54, 210 sites by 34 rows. The
+                                  stock power ring and 75.6 um stripes need a core of
+                                  about 100 um (PDN-0185 on a 44 um core)
+``GPL_TIMING_DRIVEN``             0, because timing-driven placement removed every BUF_X2
+``SKIP_BUFFER_REMOVAL``           1, read by the timing repair of floorplan, CTS and
+                                  global route
+``DONT_BUFFER_PORTS``             1
 ``DETAILED_ROUTE_END_ITERATION``  20, so that a pin that cannot be cleared
-                        stops the route instead of spinning through 64 passes
-``SDC_FILE``            ``block/chain.sdc``, a 10 ns virtual clock from port to
-                        port
-======================  ======================================================
+                                  stops the route instead of spinning through 64 passes
+``SDC_FILE``                      ``block/chain.sdc``, a 10 ns virtual clock from port to
+                                  port
+================================  ======================================================
 
 ``make block`` runs the flow in a make of its own, with ``WORK_HOME`` under
 ``build/block/flow`` and ``NUM_CORES`` from ``nproc``, and copies

@@ -1,6 +1,6 @@
-==================
+===================
 Design Review Table
-==================
+===================
 
 The plan of crest-bound was read for three kinds of failure before any cell
 was drawn: ordinary operation, limits and errors, and budgets. Later rows come
@@ -412,8 +412,8 @@ The crest7 Platform and Block Plan was read by one reviewer
 with the architecture and the locked limits, and with the stock OpenROAD flow
 scripts and the PDK, before the platform folder or the block exist. The review
 read files only and ran no flow. The fixes in the rows below are the
-reviewer's proposals. None is built yet, and every row is covered by the block
-flow that ``crest7:routed`` in ``signoff/pending`` waits for.
+reviewer's proposals. How each was taken up in the built platform is given
+in section 7.
 
 .. list-table::
    :header-rows: 1
@@ -484,3 +484,122 @@ flow that ``crest7:routed`` in ``signoff/pending`` waits for.
      - medium
      - CI builds only the crest7 block, with ``DETAILED_ROUTE_END_ITERATION`` capped and ``NUM_CORES`` set to match ``make -j``. The comparison runs in its own make target with the same design settings, each library at the highest utilisation that routes clean, and its table goes into the documentation.
      - ``.ci/run`` printing the time of each part and of each flow step (``make elapsed``), failing past 60 minutes on a two-core runner.
+
+
+7. Review of the Revised Platform Plan
+======================================
+
+The revised plan carries the fixes of section 6 and moves the routing columns
+to the site centres. One fresh reviewer read it with the issue that asks for
+the block, the architecture and the locked limits, and checked facts in the
+stock OpenROAD flow scripts and the PDK. It read no file of the project and ran
+no flow. Its OpenROAD source facts come from a code index, not from the
+installed build.
+
+The rows of section 6 were taken up as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 60 32
+
+   * - No.
+     - Built as
+     - Covered by
+   * - B1
+     - ``scripts/merge_lef.tcl`` writes ``build/lef/crest7.lef``, the site and five macros, which ``SC_LEF`` names
+     - the block flow in CI
+   * - B2
+     - ``TAPCELL_TCL`` and ``PDN_TCL`` are exported, and the script names TAP as tap and end cap
+     - ``block_check`` item row_ends on the routed block
+   * - B3
+     - a self-contained ``config.mk`` with ``setRC.tcl``, routing layers, IO placer layers and an empty ``DONT_USE_CELLS``
+     - the block flow in CI. No run under ``env -i`` was made
+   * - B4
+     - ``SKIP_REPAIR_TIE_FANOUT = 1`` in the platform, and each tied input has its own TIEL
+     - ``block_check`` item counts (TIEL 32 of 32)
+   * - B5
+     - ``GPL_TIMING_DRIVEN = 0``, ``SKIP_BUFFER_REMOVAL = 1``, ``DONT_BUFFER_PORTS = 1`` and ``SYNTH_NETLIST_FILES``. Every branch ends on a port
+     - ``block_check`` item counts (BUF_X2 512, INV_X1 544)
+   * - B6
+     - ``GDS_LAYER_MAP`` and ``KLAYOUT_TECH_FILE`` name the PDK's files in place
+     - signoff's routed LVS. The merge log reported every LEF cell matched
+   * - B7
+     - every path is named from ``PLATFORM_DIR`` or ``CREST7_VIEWS`` with an explicit cell list, the block is built from ``build/`` with those views as prerequisites, and ``config.mk`` stops when a view is missing
+     - the block flow in CI. No run from a scratch ORFS folder was made in CI
+   * - B8
+     - ``DIE_AREA`` and ``CORE_AREA`` with the core origin on 0.48 um and on a whole row
+     - ``block_check`` item pitch
+   * - B9
+     - the stock topology with 0.28 um followpins
+     - signoff's routed DRC and LVS, and the fault ``followpins_stock_width``
+   * - B10
+     - columns at the site centres and output stubs on INV_X1 and BUF_X2 (crest7 Platform and Block Plan, section 2)
+     - ``block_check`` item pins
+   * - B11
+     - ``CORNERS = tt ss`` with ``TT_LIB_FILES`` and ``SS_LIB_FILES``
+     - the floorplan log's ``read_liberty -corner`` lines
+   * - B12
+     - ``DETAILED_ROUTE_END_ITERATION = 20``. The comparison with the kit's cells runs in its own script
+     - the step times in the closing note of the issue
+
+The reviewer's findings on the revision follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - P1
+     - ``tapcell`` without ``-endcap_master`` leaves no TAP at either end of a row, so the first tap can sit up to 18 um in and the last one short of the end. A TAP without SYMMETRY X would leave every flipped row untapped without an error.
+     - high
+     - ``-endcap_master TAP``, and TAP's LEF with SYMMETRY X Y
+     - Built. The routed block has a TAP at both ends of all 34 rows. TAP's LEF already had SYMMETRY X Y
+   * - P2
+     - Seven settings have no default in the flow (``PDN_TCL``, ``TAPCELL_TCL``, ``IO_PLACER_H``, ``IO_PLACER_V``, ``MIN_ROUTING_LAYER``, ``MAX_ROUTING_LAYER``, ``PLACE_DENSITY``), and an unset ``TAPCELL_TCL`` quietly places no TAP. Without ``fastroute.tcl`` the layer adjustment is the default, not the stock 0.05. A track script with only Metal1 to Metal5 leaves the top metals without tracks.
+     - high
+     - name each setting, add the TopMetal tracks, keep ``set_wire_rc`` in ``setRC.tcl``
+     - Each setting is named in the platform or the design, and the TopMetal tracks are in the script. An unset ``TAPCELL_TCL`` would fail row_ends. The layer adjustment is left at the flow's default
+   * - P3
+     - One die and core for both libraries gives an area ratio of 1 by construction, and the kit's 3.78 um rows would not fit its cells in that core.
+     - high
+     - size both runs by ``CORE_UTILIZATION`` and report each core area
+     - The comparison sizes each run by utilisation
+   * - P4
+     - ``DETAILED_ROUTE_END_ITERATION`` does not stop a route that ends with violations, so ``make block`` passes and the markers surface only at sign-off.
+     - medium
+     - fail ``make block`` on a non-empty router violation report
+     - Built. ``make block`` fails when ``5_route_drc.rpt`` is missing or not empty
+   * - P5
+     - Each stub gives one on-grid access point, and the pin access search may still pick an off-grid point when a neighbour conflicts.
+     - medium
+     - measure, and widen the outputs where off-grid vias appear
+     - Measured on the routed block of ``make block``: 2141 of 2144 Via1 lie on a column and a track, and 3 do not. Not widened
+   * - P6
+     - The kit's LEF gives Metal2 and Metal4 no offset, so the site-centre columns hold only while the platform's track script runs. A die origin off the pitches also moves every column.
+     - medium
+     - check the tracks and the row origins against the die origin
+     - ``block_check`` item pitch reads the DEF's tracks and row origins against the die origin. The architecture still names columns with no offset, and the departure is written in the plan
+   * - P7
+     - A ``PLATFORM_DIR``, ``CORNERS`` or ``CREST7_VIEWS`` exported in the shell leaks into the runs. A platform folder without its views finds nothing and says nothing.
+     - medium
+     - assign ``PLATFORM_DIR`` in the design, stop when a view is missing
+     - Built. ``block/config.mk`` assigns ``PLATFORM_DIR``, and ``config.mk`` stops with the list of missing views. ``CREST7_VIEWS`` from the shell is still taken, as the readme says
+   * - P8
+     - The stubs change INV_X1 and BUF_X2 after their checks and characterisation closed, and may stop the BUF_X2 fault patch from applying. Detail placement mirrors neighbours.
+     - medium
+     - treat the stubs as a cell change and rerun every check
+     - Done. ``make views`` refreshed the layouts, LEF and Liberty, and signoff passed with every fault caught. The abutment check covers every pair and flip
+   * - P9
+     - The flow's step rules depend only on ``LIB_FILES``, so a rebuilt ss Liberty leaves an old block in place.
+     - low
+     - make the block depend on both Liberty files
+     - Built. ``make block`` depends on both files and starts from an empty folder
+   * - P10
+     - ``TIELO_CELL_AND_PORT`` and ``CORE_MARGIN`` are not read in this flow, and the utilisation path that a user takes is not run in CI.
+     - low
+     - a second small design sized by utilisation in CI
+     - Not built. The comparison script runs the utilisation path outside CI, and the readme names the settings for a user's own synthesis

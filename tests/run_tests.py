@@ -20,6 +20,7 @@ import template_check
 import build_tests
 import leakage_tests
 import char_tests
+import block_check_tests
 
 TESTS    = os.path.dirname(os.path.abspath(__file__))
 ROOT     = os.path.dirname(TESTS)
@@ -434,6 +435,7 @@ def main():
         tests += drawn_difference_tests(folder) + build_tests.tests(folder)
         tests += leakage_tests.tests(folder)
         tests += char_tests.tests(folder)
+        tests += block_check_tests.tests(folder)
         for name, test in tests:
             try:
                 reason = test()

@@ -29,6 +29,7 @@ Set `CREST7_VIEWS` to read the views from another folder with the same layout.
 | core size | about 100 um or more, for the TopMetal1 and TopMetal2 ring and stripes |
 | netlist | from `SYNTH_NETLIST_FILES`; the library has no logic beyond INV_X1 and BUF_X2 |
 | tie-high | none until TIEH is drawn; tie inputs low, each with its own TIEL |
+| synthesis | `TIELO_CELL_AND_PORT`, `MIN_BUF_CELL_AND_PORTS` and `ABC_DRIVER_CELL` serve a design's own synthesis |
 | timing | tt and ss through `CORNERS` |
 
 `block/config.mk` in the project is a working example.
