@@ -96,6 +96,20 @@ def real_block(folder):
 # Tests
 # ------------------------------------------------------------------------------
 
+def netlists_generated(folder):
+    """The committed chain netlists are what block/chain.tcl writes now."""
+    for library, name in (("crest7", "chain.v"), ("kit", "chain_kit.v")):
+        written = os.path.join(folder, name)
+        result = subprocess.run(["tclsh", os.path.join(ROOT, "block", "chain.tcl"), library, written],
+                                capture_output=True, text=True)
+        if result.returncode != 0:
+            return f"block/chain.tcl {library} failed: {result.stderr.strip()}"
+        with open(written) as handle, open(os.path.join(ROOT, "block", name)) as committed:
+            if handle.read() != committed.read():
+                return f"block/{name} differs from what block/chain.tcl writes"
+    return None
+
+
 def tests(folder):
     folder = os.path.join(folder, "block_check")
     os.makedirs(folder, exist_ok=True)
@@ -187,4 +201,5 @@ def tests(folder):
                                             work=os.path.join(folder, "garbled"))),
 
         ("block_check_real_block", lambda: real_block(folder)),
+        ("chain_netlists_generated", lambda: netlists_generated(folder)),
     ]

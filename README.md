@@ -14,8 +14,14 @@ Two commands are used, and CI (`.ci/run`) calls exactly these on a clean clone.
 
 | Command     | What it does |
 |-------------|--------------|
-| `make`      | Redraws the layouts into `build/mag/`, writes `build/gds/` and `build/lef/` from the committed layouts, extracts the cells with `signoff extract` and characterises them into `build/lib/` and `build/verilog/` |
-| `make test` | Runs the project's own tests, which close on one line `N passed, N failed`, then every sign-off configuration |
+| `make`      | Redraws the layouts into `build/mag/`, writes `build/gds/` and `build/lef/` from the committed layouts, extracts the cells with `signoff extract`, characterises them into `build/lib/` and `build/verilog/`, and places and routes the chain block into `build/block/` |
+| `make test` | Runs OpenSTA's power report on each built Liberty, the project's own tests, which close on one line `N passed, N failed`, then every sign-off configuration |
+
+`make block` builds only the routed block. It runs OpenROAD flow scripts
+(`$FLOW_HOME`, default `/opt/orfs/flow`) on `block/config.mk` through the
+platform folder `platform/crest7/`, in a make of its own under
+`build/block/flow`, and fails when the router leaves a violation. The platform's
+own readme tells a user how to point `PLATFORM_DIR` at it.
 
 `make` stops at once, before anything is written, when `$PDK_ROOT` holds no
 `ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc`, and names both. Every Magic
@@ -60,7 +66,7 @@ The following tools are used where the chip machine image installs them.
 | netgen | LVS, through `signoff` |
 | ngspice 45 | benches and characterisation |
 | KLayout 0.30 with its Python module (`$PYTHON_EXE`) | template check, the PDK's DRC deck |
-| OpenROAD | the routed block |
+| OpenROAD flow scripts with OpenROAD, Yosys and OpenSTA | the routed block and the power report of the Liberty |
 | `signoff` | the project's sign-off command |
 | IHP SG13G2 0.3.0 under `$PDK_ROOT` | models, DRC and LVS rules, Magic technology |
 
@@ -77,7 +83,9 @@ and fault of the plan that is not built yet.
 | `cells/` | committed layouts (`.mag`), CDL schematics and the drawing scripts |
 | `char/` | the characteriser (`char.tcl`), its cell table (`cells.tcl`) and the Verilog writer |
 | `lib/`, `verilog/` | committed Liberty at tt and ss and the Verilog models, refreshed by `make views` |
-| `scripts/` | Magic view writer, site LEF writer, the template check and the corner abutment check |
+| `scripts/` | Magic view writer, site and library LEF writers, the template check, the corner abutment check and the block checks |
+| `platform/crest7/` | the OpenROAD flow scripts platform of the row library |
+| `block/` | the chain block's netlist generator, netlists, constraints and flow settings |
 | `lef/` | committed LEF, refreshed by `make views` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tests of the checks, their cases and planted faults |
