@@ -5,7 +5,7 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 FLOW_HOME ?= /opt/orfs/flow
-export PDK_ROOT
+export PDK_ROOT PYTHON_EXE
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -23,7 +23,12 @@ LIBS      := $(foreach pair,$(LIBRARIES),build/lib/$(word 2,$(subst :, ,$(pair))
 TT_LIB    := $(foreach pair,$(filter tt:%,$(LIBRARIES)),$(word 2,$(subst :, ,$(pair))).lib)
 EXTRACTED := $(sort $(foreach deck,$(DECKS),build/extracted/$(firstword $(subst /, ,$(deck))).spice))
 
-GDS  := $(CELLS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds)
+# ESD structures, drawn from their parameter files
+ESD     := DN_NORMAL DP_NORMAL DN_POLY_STI DP_POLY_STI
+ESD_MAG := $(ESD:%=build/esd/%.mag)
+ESD_GDS := $(ESD:%=build/gds/%.gds)
+
+GDS  := $(CELLS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds) $(ESD_GDS)
 LEF  := $(CELLS:%=build/lef/%.lef) build/lef/crest7_site.lef build/lef/crest7.lef
 MAG  := $(CELLS:%=build/mag/%.mag)
 
@@ -43,11 +48,11 @@ $(error PDK_ROOT is $(PDK_ROOT), and the Magic technology file $(MAGICRC) is mis
 endif
 endif
 
-.PHONY: all views block test test-own test-signoff check-power clean
+.PHONY: all views block compare test test-own test-signoff check-power clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: $(GDS) $(LEF) $(MAG) $(LIBS) build/verilog/crest7.v $(BLOCK)
+all: $(GDS) $(LEF) $(MAG) $(ESD_MAG) $(LIBS) build/verilog/crest7.v $(BLOCK)
 
 # ------------------------------------------------------------------------------
 # Layouts redrawn from the drawing scripts
@@ -58,6 +63,11 @@ $(MAG) &: cells/draw.tcl $(wildcard cells/draw/*.tcl) tech/template.tcl scripts/
 	@rm -rf build/mag.new && mkdir -p build/mag
 	CREST_MAG_DIR=build/mag.new $(STEP) build/log/draw.log $(MAGIC) cells/draw.tcl
 	mv $(CELLS:%=build/mag.new/%.mag) build/mag/ && rm -rf build/mag.new
+
+$(ESD_MAG) &: esd/draw.tcl esd/params.tcl $(ESD:%=esd/%.tcl) scripts/run_step.sh
+	@rm -rf build/esd.new && mkdir -p build/esd
+	CREST_ESD_DIR=build/esd.new $(STEP) build/log/esd_draw.log $(MAGIC) esd/draw.tcl
+	mv $(ESD:%=build/esd.new/%.mag) build/esd/ && rm -rf build/esd.new
 
 # ------------------------------------------------------------------------------
 # GDS and LEF from the committed layouts
@@ -70,6 +80,13 @@ build/gds/%.gds build/lef/%.lef &: cells/%.mag scripts/views.tcl scripts/view_ch
 	    && test -s build/gds/$*.gds && test -s build/lef/$*.lef \
 	    || { echo "make: no GDS and LEF of $* written" >&2; \
 	         rm -f build/gds/$*.gds build/lef/$*.lef; exit 1; }
+
+# the structures have no LEF until the die places them
+$(ESD_GDS): build/gds/%.gds: esd/%.mag scripts/views.tcl scripts/view_check.tcl scripts/run_step.sh
+	@mkdir -p build/gds && rm -f $@
+	CELL=$* MAG_DIR=esd GDS_OUT=$@ LEF_DIR= \
+	    $(STEP) build/log/views_$*.log $(MAGIC) scripts/views.tcl \
+	    && test -s $@ || { echo "make: no GDS of $* written" >&2; rm -f $@; exit 1; }
 
 build/lef/crest7_site.lef: scripts/site_lef.tcl tech/template.tcl
 	@mkdir -p build/lef
@@ -131,14 +148,23 @@ $(BLOCK) &: block/config.mk block/chain.v block/chain.sdc $(wildcard platform/cr
 	@test -f $(BLOCK_REPORTS)/5_route_drc.rpt && test ! -s $(BLOCK_REPORTS)/5_route_drc.rpt \
 	    || { echo "make: the router left violations, or wrote no report: $(BLOCK_REPORTS)/5_route_drc.rpt" >&2; exit 1; }
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
+	$(PYTHON_EXE) scripts/block_report.py $(BLOCK_FLOW) > build/block/report.txt \
+	    && cat build/block/report.txt
+
+# the same chain on the kit's cells in the stock platform, at several
+# utilisations; not part of CI, because it is twelve flows
+compare: $(CELLS:%=build/gds/%.gds) build/lef/crest7.lef $(LIBS)
+	rm -rf build/compare
+	sh scripts/block_compare.sh build/compare 50 60 70 75 80 82
 
 # ------------------------------------------------------------------------------
 # Committed copies, only of views that were drawn whole and have changed
 # ------------------------------------------------------------------------------
 
 views:
-	$(MAKE) $(MAG)
+	$(MAKE) $(MAG) $(ESD_MAG)
 	tclsh scripts/copy_views.tcl mag $(MAG) cells
+	tclsh scripts/copy_views.tcl mag $(ESD_MAG) esd
 	$(MAKE) $(GDS) $(LEF) $(LIBS)
 	@mkdir -p lef lib verilog
 	tclsh scripts/copy_views.tcl lef $(LEF) lef
@@ -165,8 +191,12 @@ check-power: $(LIBS)
 	    echo "check-power: $$lib: $$(grep -E '^Total' $$lib.power)"; \
 	done
 
+# both configurations run, so that each verdict is printed
 test-signoff: all
-	signoff run signoff/crest7.toml
+	status=0; \
+	signoff run signoff/crest7.toml || status=1; \
+	signoff run signoff/esd.toml || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

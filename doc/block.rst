@@ -130,11 +130,60 @@ view, so CI builds it on every run.
 4. Measurements
 ===============
 
-The block's utilisation, the wall time of each flow step, the wirelength and
-the router's violation count after its first pass are read from the flow's
-logs. The same netlist with ``sg13g2_inv_1``, ``sg13g2_buf_2`` and
-``sg13g2_tielo`` is routed in the stock ihp-sg13g2 platform with the same
-design settings, and the two core areas give the area ratio.
+The block of ``make block`` was measured by ``scripts/block_report.py``,
+which reads the flow's logs and the final odb and writes
+``build/block/report.txt``. The figures below are from ``make -j8 block`` on
+eight cores with the platform as committed.
+
+=========================================  ==========================================
+Quantity                                   Value
+=========================================  ==========================================
+Core                                       100.80 x 99.96 um, 10076.0 um2
+Design area and utilisation                6542 um2, 65%
+Cells                                      512 BUF_X2, 544 INV_X1, 32 TIEL, 158 TAP
+                                           (68 at the row ends), 2504 FILL
+Wirelength after detailed routing          5072 um
+Router violations after the first pass     7, and 0 after the last
+Flow time, sum of the steps                42.9 s, of which detailed routing 23.1 s
+Via1 on a column and a track               2141 of 2144
+=========================================  ==========================================
+
+The same netlist on the kit's ``sg13g2_buf_2``, ``sg13g2_inv_1`` and
+``sg13g2_tielo`` was routed in the stock ihp-sg13g2 platform by
+``block/kit.mk``. ``scripts/block_compare.sh /tmp/compare/sweep 50 60 70 75
+80 82`` routed both libraries at each target utilisation, each core sized by
+``CORE_UTILIZATION`` from its platform's own margin, three flows at a time on
+two cores each, in 891 s. ``make compare`` runs the same script into
+``build/compare``. The table gives the reported utilisation, the core area,
+the wirelength and the router's violations after the first and the last pass.
+Every run kept all 512 buffers and 544 inverters of the netlist.
+
+======  =======  =====  ===========  ==========  =====  =====  ===========
+Target  Library  Util   Core, um2    Wire, um    First  Final  crest7/kit
+======  =======  =====  ===========  ==========  =====  =====  ===========
+50%     crest7   55%    12009.3      5123        6      0      0.796
+50%     kit      52%    15095.8      5539        108    3
+60%     crest7   65%    10076.0      5072        7      0      0.808
+60%     kit      63%    12470.4      5473        115    0
+70%     crest7   77%    8487.0       5414        18     0      0.791
+70%     kit      73%    10728.5      5563        121    0
+75%     crest7   81%    7916.8       5540        18     0      0.792
+75%     kit      78%    10001.0      5615        128    0
+80%     crest7   87%    7407.4       7323        48     0      0.797
+80%     kit      84%    9298.8       8117        245    0
+82%     crest7   88%    7325.5       9211        65     0      0.796
+82%     kit      85%    9208.1       10102       386    2
+======  =======  =====  ===========  ==========  =====  =====  ===========
+
+The crest7 core is about 0.80 of the kit's at every target. Its reported
+utilisation is higher at equal target because the TAP cells are placed after
+the core is sized. The highest targets that routed with no violation were 82%
+for crest7 and 80% for the kit, a core ratio of 0.788. At 85% the crest7
+detailed placement failed (DPL-0036) at 90% real utilisation, while the kit
+routed clean, so the crest7 limit is placement and not routing. The kit's
+violations at 50% and 82% are router noise rather than a limit, since it was
+clean at 85%. The router's count is the only DRC of the comparison runs; the
+kit's KLayout deck judged only the block of ``make block``, through signoff.
 
 
 5. Known Risks

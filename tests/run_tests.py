@@ -21,6 +21,8 @@ import build_tests
 import leakage_tests
 import char_tests
 import block_check_tests
+import block_report_tests
+import junction_tests
 
 TESTS    = os.path.dirname(os.path.abspath(__file__))
 ROOT     = os.path.dirname(TESTS)
@@ -312,6 +314,20 @@ def library_tests(template):
 
         tests += [(f"template_{cell}", template_test), (f"drawn_{cell}", drawn_test),
                   (f"hints_{cell}", lambda path=path: hint_test(path, template))]
+
+    # ESD structures: drawn from their parameter files, and never a pSD hint
+    for path in sorted(glob.glob(os.path.join(ROOT, "esd", "*.mag"))):
+        cell = os.path.splitext(os.path.basename(path))[0]
+        drawn = os.path.join(ROOT, "build", "esd", cell + ".mag")
+
+        def no_hint_test(path=path):
+            with open(path) as handle:
+                if "MASKHINTS" in handle.read():
+                    return f"{os.path.relpath(path, ROOT)} carries a mask hint"
+            return None
+
+        tests += [(f"drawn_{cell}", lambda path=path, drawn=drawn: drawn_difference(path, drawn)),
+                  (f"no_hint_{cell}", no_hint_test)]
     return tests
 
 # ------------------------------------------------------------------------------
@@ -436,6 +452,8 @@ def main():
         tests += leakage_tests.tests(folder)
         tests += char_tests.tests(folder)
         tests += block_check_tests.tests(folder)
+        tests += block_report_tests.tests(folder)
+        tests += junction_tests.tests(folder)
         for name, test in tests:
             try:
                 reason = test()

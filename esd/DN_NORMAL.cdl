@@ -1,0 +1,10 @@
+* ------------------------------------------------------------------------------
+* DN_NORMAL.cdl    STI-bounded N+ diode in the substrate
+* ------------------------------------------------------------------------------
+*
+* The junction strip is 48.74 x 1.26 um (esd/DN_NORMAL.tcl), marked whole.
+
+.SUBCKT DN_NORMAL A K
+*.PININFO A:B K:B
+D0 A K dantenna m=1 w=1.26u l=48.74u a=61.4124p p=100u
+.ENDS

@@ -70,7 +70,9 @@ The following tools are used where the chip machine image installs them.
 | `signoff` | the project's sign-off command |
 | IHP SG13G2 0.3.0 under `$PDK_ROOT` | models, DRC and LVS rules, Magic technology |
 
-`signoff run signoff/crest7.toml` judges the row library. Only a last line of
+`signoff run signoff/crest7.toml` judges the row library and the routed
+block, and `signoff run signoff/esd.toml` the ESD structures. Each run ends on
+its verdict line, and `.ci/run` closes with both. Only a verdict line of
 SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed
 is listed in `signoff/pending`, which also lists every cell, structure, bench
 and fault of the plan that is not built yet.
@@ -81,6 +83,7 @@ and fault of the plan that is not built yet.
 |--------|----------|
 | `tech/template.tcl` | every number of the row template |
 | `cells/` | committed layouts (`.mag`), CDL schematics and the drawing scripts |
+| `esd/` | ESD structures: parameter files, their reader, the drawing script, layouts and CDL |
 | `char/` | the characteriser (`char.tcl`), its cell table (`cells.tcl`) and the Verilog writer |
 | `lib/`, `verilog/` | committed Liberty at tt and ss and the Verilog models, refreshed by `make views` |
 | `scripts/` | Magic view writer, site and library LEF writers, the template check, the corner abutment check and the block checks |
