@@ -59,12 +59,12 @@ all: $(GDS) $(LEF) $(MAG) $(ESD_MAG) $(LIBS) build/verilog/crest7.v $(BLOCK)
 # ------------------------------------------------------------------------------
 
 # drawn into a new folder and moved only when the whole drawing passed
-$(MAG) &: cells/draw.tcl $(wildcard cells/draw/*.tcl) tech/template.tcl scripts/run_step.sh
+$(MAG) &: cells/draw.tcl $(wildcard cells/draw/*.tcl) scripts/draw_common.tcl tech/template.tcl scripts/run_step.sh
 	@rm -rf build/mag.new && mkdir -p build/mag
 	CREST_MAG_DIR=build/mag.new $(STEP) build/log/draw.log $(MAGIC) cells/draw.tcl
 	mv $(CELLS:%=build/mag.new/%.mag) build/mag/ && rm -rf build/mag.new
 
-$(ESD_MAG) &: esd/draw.tcl esd/params.tcl $(ESD:%=esd/%.tcl) scripts/run_step.sh
+$(ESD_MAG) &: esd/draw.tcl esd/params.tcl scripts/draw_common.tcl $(ESD:%=esd/%.tcl) scripts/run_step.sh
 	@rm -rf build/esd.new && mkdir -p build/esd
 	CREST_ESD_DIR=build/esd.new $(STEP) build/log/esd_draw.log $(MAGIC) esd/draw.tcl
 	mv $(ESD:%=build/esd.new/%.mag) build/esd/ && rm -rf build/esd.new

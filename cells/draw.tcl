@@ -12,6 +12,7 @@
 set template tech/template.tcl
 if {[info exists env(CREST_TEMPLATE)]} {set template $env(CREST_TEMPLATE)}
 source $template
+source scripts/draw_common.tcl
 drc off
 snap internal
 
@@ -23,12 +24,7 @@ file mkdir $out_dir
 # Device rules, in microns
 # ------------------------------------------------------------------------------
 
-set cut            0.16   ;# Cnt.a
-set cut_space      0.18   ;# Cnt.b
-set cut_activ      0.07   ;# Cnt.c
 set cut_gate       0.11   ;# Cnt.f
-set cut_poly       0.07   ;# Cnt.d
-set m1_endcap      0.05   ;# M1.c1
 set gate_endcap    0.18   ;# Gat.c
 set gate_space_min 0.18   ;# Gat.b
 set gate_n         0.13   ;# NMOS length
@@ -39,20 +35,9 @@ set half_rail      [expr {$rail_width / 2.0}]
 # Drawing primitives
 # ------------------------------------------------------------------------------
 
-proc um {value} {
-    return [format %.3fum $value]
-}
-
 proc rect {type x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
     paint $type
-}
-
-# one contact cut of the given type centred on (x, y)
-proc cut_at {type x y} {
-    global cut
-    set h [expr {$cut / 2.0}]
-    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
 # a column of contacts at x, bottom cut starting at y, and the Metal1 over them
@@ -77,14 +62,6 @@ proc gate {x1 y1 y2} {
     }
     rect poly $x1 $y1 [expr {$x1 + $gate_n}] $well_edge
     rect poly $x1 $well_edge [expr {$x1 + $gate_p}] $y2
-}
-
-# poly contact with its poly pad; (x, y) is the cut centre
-proc poly_contact {x y} {
-    global cut cut_poly
-    set h [expr {$cut / 2.0 + $cut_poly}]
-    rect poly [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    cut_at polycont $x $y
 }
 
 # labelled Metal1 port over a rectangle
@@ -133,21 +110,6 @@ proc rail_pins {width first} {
     global row_height half_rail
     pin VDD $first 0 [expr {$row_height - $half_rail}] $width [expr {$row_height + $half_rail}] power inout
     pin VSS [expr {$first + 1}] 0 [expr {-$half_rail}] $width $half_rail ground inout
-}
-
-proc finish {name} {
-    global out_dir
-    select top cell
-    save [file join $out_dir $name.mag]
-    drc on
-    drc check
-    drc catchup
-    set errors [drc listall why]
-    if {[llength $errors] > 0} {
-        puts "DRC $name: $errors"
-        set ::drc_failed 1
-    }
-    drc off
 }
 
 set drc_failed 0

@@ -603,3 +603,86 @@ The reviewer's findings on the revision follow.
      - low
      - a second small design sized by utilisation in CI
      - Not built. The comparison script runs the utilisation path outside CI, and the readme names the settings for a user's own synthesis
+
+
+8. Review of the ESD Structure Plan
+===================================
+
+The plan for the first four ESD structures (ESD Structures, NORMAL and
+POLY_STI, as first written) was read by one fresh reviewer with the issue that
+asks for them, the architecture, the locked limits and the parameter reader.
+It checked facts in the PDK's Magic technology, DRC decks, diode and MOS
+model cards and IO cell netlists, and in the paper. Its probes were ngspice
+runs of the kit's models at tt, a Magic trial strip (L = 48 um, W = 2 um) and
+the kit's DRC on that strip. It read no other file of the project. Its rows
+and how each was taken up follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - E1
+     - With D = S the dummy MOS has no channel, so "W x Ioff" of a conventionally biased gate is about 8 times the structure's current. At 1.2 V the MOS current is mostly gate tunnelling from K to G, and at 3.3 V it is GIDL from K to the body.
+     - high
+     - take the second source from a one-device run of the dummy MOS as connected (N: D = S = K, G = B = A), and print its gate and body parts
+     - See the leakage study in ESD Structures, NORMAL and POLY_STI, section 6
+   * - E2
+     - Several locked leakage and capacitance rows cannot be met: POLY_STI leaks microamperes at 3.3 V and its pad capacitance is about 285 fF at 0 V against 100 fF, and the kit's own DCNDiode misses the leakage row at 125 C.
+     - high
+     - list each unmet row in ``signoff/pending`` with its cause
+     - Every leakage and capacitance row of the limits is a stretch row, printed and not gating, so none is pending. The unmet rows are named in the study
+   * - E3
+     - The P types' junction current at -40 C and 25 C is of the order of 3 x gmin x V at gmin 1e-18, so a tenfold lower gmin moves DP_NORMAL by up to 90%, and the "under 1%" test fails there.
+     - high
+     - report the gmin-extrapolated current, or flag figures under 100 times the floor
+     - See the gmin test in the study. Any figure that moves by 1% or more is a listed miss
+   * - E4
+     - Magic gives the MOS drains the whole strip's area and perimeter on top of the marked diode, so the extracted junction area is about 1.7 times the drawn one, and a MOS with as = 0 gets an invented area from the model wrapper.
+     - high
+     - record the attribution, and reproduce it in the capacitance hand check
+     - Recorded in section 4 of the study. The capacitance hand check uses the extracted split
+   * - E5
+     - The gate over the Activ edge extracts with l = 0.13 um (its part on Activ) and w = L, with a "missing terminal" warning, and the diode with the marked size. A schematic drawn from the junction fails LVS.
+     - medium
+     - write the CDL with the marked size and l = gate_on_activ
+     - Built. LVS passes for all four
+   * - E6
+     - The parameter reader accepted a strip with no room for the marker's contacts, a 0.01 um ring, off-grid and hexadecimal values, and a kind or family that the name contradicts. Magic's DRC flags a ring space of 0.25 um.
+     - medium
+     - check the kit's minima, the grid, plain decimals and the name
+     - Built, with a test past each limit (``params_*``)
+   * - E7
+     - The P types' NWell to substrate junction is in no device, and the substrate is a third node that the plan does not bias. The kit's pad diodes have a third guard port.
+     - medium
+     - bias the substrate at 0 V and say that the well diode is not modelled
+     - The study states it. The benches hold the substrate at 0 V
+   * - E8
+     - The sense of the reverse bias and the source whose current is the pad figure are not given for the P types, where the pad is A.
+     - medium
+     - give the node voltages and the measured source per type
+     - Given in the leakage table of the study
+   * - E9
+     - With G at A, 3.3 V lies across the thin gate, and the model's GIDL is four orders of magnitude above the junction.
+     - medium
+     - print the gated 3.3 V figures split, as information, with a warning against 3.3 V silicon tests
+     - Stretch rows only. The note is in the study
+   * - E10
+     - The measure keyed on the diffusion polygon, so two markers over one strip, or a marker touching a gate, would pass.
+     - medium
+     - require one marker polygon inside the junction and 0.30 um from every gate, and print its figures
+     - Built, with planted cases (``junction_marker_split``, ``junction_marker_near_gate``, ``junction_marker_outside``)
+   * - E11
+     - One ring space serves the sides and the end that holds the poly contact, which needs 0.44 um.
+     - low
+     - add an end clearance
+     - The structures use a ring space of 1.00 um, and the drawing script refuses an end cap too short for the contact
+   * - E12
+     - The kit's diode corners load the same model, so the junction figures vary with temperature only.
+     - low
+     - say so in the reports
+     - Said in the study

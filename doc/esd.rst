@@ -164,3 +164,118 @@ DP_POLY_STI   100.000    61.41  2.52   97.48  98.800            32.17
 
 The perimeter and area of each structure equal the hand calculation from its
 parameter file within 0.001 um (test ``junction_layouts``).
+
+
+6. Leakage and Capacitance
+==========================
+
+``signoff/esd.toml`` runs two more benches on the extracted netlists at tt,
+ss and ff, the leakage bench also at -40, 25 and 125 C. The kit's
+``sg13g2_DCNDiode`` and ``sg13g2_DCPDiode`` are measured in the same runs.
+signoff finds only the kit's standard cells by name, so the configuration
+names their GDS and SPICE under ``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io``,
+and they pass drc, lvs and pex there as well. The node voltages of the
+leakage bench are given below, with V the reverse bias.
+
+======  ====  ====  =====  =========  ===================================
+Type    A     K     G      Substrate  Pad figure
+======  ====  ====  =====  =========  ===================================
+N       0     V     0      0          current into K
+P       0     V     V      0          current out of A, so that the NWell
+                                      to substrate diode, fed by K, does
+                                      not count
+======  ====  ====  =====  =========  ===================================
+
+``benches/esd/leakage.py`` finds the devices of the extracted netlist by
+model, runs the cell as extracted for the total, and runs a second copy with
+a 0 V source in each device terminal on the pad for the junction part (the
+diode) and the gate part (both MOS). It refuses any other device on the pad
+and a sum of parts that differs from the total. gmin is 1e-18, and ngspice
+puts it across each of the three elements of one diode instance, so the
+floor is 3 x gmin x V for each instance. ``benches/esd/capacitance.sp`` runs
+an AC analysis at 1 MHz with 1 V on the pad and takes C = -Im(I)/(2 pi f).
+It runs as a command through ``benches/esd/run_deck.py``, because its bias
+does not follow vdd and the locked rows give no reason for that.
+
+The figures below are from ``signoff run signoff/esd.toml`` at tt and 25 C,
+in pA and fF. The gmin floor is 3.6e-6 pA at 1.2 V and 9.9e-6 pA at 3.3 V for
+each instance.
+
+===============  =====  =========  =========  =========  =========  ======  ======
+Cell             Inst.  1.2 V      of which   3.3 V      of which   C 0 V   C 1.2 V
+                        total      gate       total      gate
+===============  =====  =========  =========  =========  =========  ======  ======
+DN_NORMAL        1      84.97                 452.1                 62.93   47.91
+DP_NORMAL        1      8.3e-6                1.5e-5                57.88   43.20
+DN_POLY_STI      1      228.7      143.8      3.46e6     3.46e6     215.6   173.4
+DP_POLY_STI      1      132.9      132.9      2.15e6     2.15e6     180.3   136.9
+sg13g2_DCNDiode  2      169.9                 904.1                 72.89   55.82
+sg13g2_DCPDiode  2      1.3e-5                2.5e-5                67.18   50.43
+===============  =====  =========  =========  =========  =========  ======  ======
+
+The kit's diode model does not tell a gate-bounded edge from an STI edge and
+sets its reverse current per instance, so DN_NORMAL and the junction part of
+DN_POLY_STI are equal (84.97 pA), and DCNDiode, with two instances, leaks
+twice as much. The three diode corners load the same model, so the junction
+figures vary with temperature only. The gate part is not a channel current,
+because the dummy MOS has its one diffusion as drain and source. At 1.2 V it
+is mostly tunnelling from K into G through the gate overlap. At 3.3 V it is
+gate-induced drain leakage into the body, about 3.5 uA for the N type. The
+3.3 V bias exceeds the rated drain voltage of the thin-oxide MOS inside a
+gated structure (kit fact 7), and with G at A it also lies across the thin
+gate oxide, so the 3.3 V figures of POLY_STI are outside the model's rated
+range and are no guide to a 3.3 V test of the silicon. ESD robustness is not
+simulated.
+
+The kit's dpantenna model gives a few attoamperes at 25 C and below, of the
+order of the gmin floor, so the P junction figures there say only that the
+current is below the floor. At 125 C DP_NORMAL gives 0.85 pA.
+
+Every leakage and capacitance row of the locked limits is a stretch row,
+which signoff prints and does not gate. The rows missed are the 3.3 V
+DN_NORMAL figure at 125 C (2547 pA), every POLY_STI leakage at 3.3 V and at
+125 C, and the POLY_STI pad capacitance, 231 fF at 0 V and ss for DN_POLY_STI.
+
+
+7. Second Sources and the gmin Test
+===================================
+
+The tests in ``tests/esd_bench_tests.py`` compare each kind of figure with a
+second source at tt and 25 C.
+
+=========================  ================================  ==================  ======
+Figure                     Second source                     Result              Test
+=========================  ================================  ==================  ======
+Junction perimeter, area   hand calculation from the         equal within        pass
+                           parameter file                    0.001 um
+Leakage at 1.2 V,          one ``dantenna`` (84.974 pA) and  equal within 1e-6   pass
+DN_POLY_STI                each extracted NMOS alone in its
+                           connection (143.755 pA)
+Leakage at 1.2 V,          the same, with ``dpantenna`` and  equal within 1e-6   pass
+DP_POLY_STI                the PMOS
+Pad capacitance at 0 V,    drawn area and perimeter times    within 0.2%         pass
+NORMAL and kit diodes      the model's zero-bias junction
+                           capacitances, plus wiring
+Pad capacitance at 0 V,    drawn junction, gate overlap and  bench 215.6, hand   miss
+DN_POLY_STI                fringe, wiring                    113.4 fF, +90%
+Pad capacitance at 0 V,    the same                          bench 180.3, hand   miss
+DP_POLY_STI                                                  96.0 fF, +88%
+Pad capacitance at 0 V,    the model's own terms for the     within 3%           pass
+POLY_STI                   extracted devices
+=========================  ================================  ==================  ======
+
+The W x Ioff of a conventionally biased gate, about 23 pA/um, does not
+describe these gates, because with drain and source joined no current flows
+from one to the other. The one-device second source therefore runs each MOS
+as it is connected in the structure. The POLY_STI capacitance misses its
+drawn hand figure by the junction area that the extraction counts again in
+the MOS (section 4). The gate's own W x L x Cox does not reach the pad,
+because G is held at the body and no channel forms. Both misses are listed in
+``tests/misses.txt``.
+
+The gmin test runs the leakage bench with gmin at 1e-19 and holds each figure
+within 1%. Every N type figure, DCNDiode and DP_POLY_STI (whose figure is its
+gate current) move by under 0.001%. DP_NORMAL moves by 39% at 1.2 V and 61%
+at 3.3 V, and DCPDiode by 51% and 71%, because their current is of the order
+of the floor. These two are listed misses. A run at gmin 1e-12 moves
+DN_NORMAL by 4.2%, which shows that the test can fail.

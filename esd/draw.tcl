@@ -9,6 +9,7 @@
 # clean layouts are copied to esd/CELL.mag, where they are committed.
 
 source esd/params.tcl
+source scripts/draw_common.tcl
 drc off
 snap internal
 
@@ -21,12 +22,7 @@ file mkdir $out_dir
 # ------------------------------------------------------------------------------
 
 set grid          0.005
-set cut           0.16   ;# Cnt.a
-set cut_space     0.18   ;# Cnt.b
-set cut_activ     0.07   ;# Cnt.c
-set cut_poly      0.07   ;# Cnt.d
 set polycut_activ 0.14   ;# Cnt.e
-set m1_endcap     0.05   ;# M1.c1
 set nwell_tap     0.24   ;# NW.e
 
 # painted types of the N and P structures
@@ -46,10 +42,6 @@ array set types {
 set shift_x 0.0
 set shift_y 0.0
 
-proc um {value} {
-    return [format %.3fum $value]
-}
-
 proc on_grid {value} {
     global grid
     return [expr {floor($value / $grid + 1e-6) * $grid}]
@@ -64,12 +56,6 @@ proc place {x1 y1 x2 y2} {
 proc rect {type x1 y1 x2 y2} {
     place $x1 $y1 $x2 $y2
     paint $type
-}
-
-proc cut_at {type x y} {
-    global cut
-    set h [expr {$cut / 2.0}]
-    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
 # A line of cuts centred in the span from..to, along x at height y (axis x) or
@@ -94,14 +80,6 @@ proc cut_line {type axis from to at} {
     return [list [expr {$first - $cut / 2.0}] [expr {$first + $used - $cut / 2.0}]]
 }
 
-# poly contact with its poly pad; (x, y) is the cut centre
-proc poly_contact {x y} {
-    global cut cut_poly
-    set h [expr {$cut / 2.0 + $cut_poly}]
-    rect poly [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    cut_at polycont $x $y
-}
-
 # labelled Metal1 port over a rectangle
 proc pin {name index x1 y1 x2 y2} {
     place $x1 $y1 $x2 $y2
@@ -109,21 +87,6 @@ proc pin {name index x1 y1 x2 y2} {
     port make $index
     port use signal
     port class inout
-}
-
-proc finish {name} {
-    global out_dir
-    select top cell
-    save [file join $out_dir $name.mag]
-    drc on
-    drc check
-    drc catchup
-    set errors [drc listall why]
-    if {[llength $errors] > 0} {
-        puts "DRC $name: $errors"
-        set ::drc_failed 1
-    }
-    drc off
 }
 
 # ------------------------------------------------------------------------------

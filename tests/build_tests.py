@@ -185,7 +185,11 @@ def views_tests(folder):
         changed = changed_files(work)
         if changed:
             return f"make views rewrote unchanged views: {' '.join(changed)}"
-        if output.count("unchanged ") != len(CELLS) * 2 + 1 + 2 + 1 or "ngspice" in output:
+        # every committed view: layouts of both folders, LEF, Liberty, Verilog
+        views = sum(len(glob.glob(os.path.join(ROOT, pattern)))
+                    for pattern in ("cells/*.mag", "esd/*.mag", "lef/*.lef", "lib/*.lib",
+                                    "verilog/*.v"))
+        if output.count("unchanged ") != views or "ngspice" in output:
             return f"expected every view unchanged: {output[-600:]}"
         return None
 

@@ -23,6 +23,7 @@ import char_tests
 import block_check_tests
 import block_report_tests
 import junction_tests
+import esd_bench_tests
 
 TESTS    = os.path.dirname(os.path.abspath(__file__))
 ROOT     = os.path.dirname(TESTS)
@@ -420,9 +421,13 @@ def corner_tests(template, folder):
 
 
 def corner_library_test():
-    library = sorted(glob.glob(os.path.join(ROOT, "build", "gds", "*.gds")))
-    if not library:
-        return "no GDS in build/gds; run make"
+    # the row cells only: the ESD structures and arrays sit in no row
+    cells = [os.path.splitext(os.path.basename(path))[0]
+             for path in sorted(glob.glob(os.path.join(ROOT, "cells", "*.mag")))]
+    library = [os.path.join(ROOT, "build", "gds", cell + ".gds") for cell in cells]
+    missing = [path for path in library if not os.path.isfile(path)]
+    if not cells or missing:
+        return f"no GDS of {' '.join(missing) or 'any row cell'}; run make"
     code, output = run_corners(os.path.join(ROOT, "build", "corners"), *library)
     return None if code == 0 and "no violation" in output else f"exit {code}: {output}"
 
@@ -454,6 +459,7 @@ def main():
         tests += block_check_tests.tests(folder)
         tests += block_report_tests.tests(folder)
         tests += junction_tests.tests(folder)
+        tests += esd_bench_tests.tests(folder)
         for name, test in tests:
             try:
                 reason = test()
