@@ -9,6 +9,8 @@ import shutil
 import subprocess
 import sys
 
+import leakage_tests
+
 TESTS       = os.path.dirname(os.path.abspath(__file__))
 ROOT        = os.path.dirname(TESTS)
 LEAKAGE     = os.path.join(ROOT, "benches", "esd", "leakage.py")
@@ -63,8 +65,8 @@ SCALES       = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
 MOST_DEVICES = 16
 
 
-class Refusal(Exception):
-    pass
+# one refusal for both benches' tests, since they share the ngspice runner
+Refusal = leakage_tests.Refusal
 
 # ------------------------------------------------------------------------------
 # Netlists and models
@@ -251,24 +253,6 @@ def printed(text):
     return found
 
 
-def run_deck(text, work, environment):
-    with open(os.path.join(work, "run.sp"), "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(work, "run.log"), "w") as handle:
-        handle.write(log)
-    place = os.path.relpath(work, ROOT)
-    errors = [line.strip() for line in log.splitlines() if re.match(r"\s*error", line, re.I)]
-    if result.returncode != 0 or errors:
-        raise Refusal(f"ngspice failed in {place} (exit {result.returncode}): "
-                      f"{'; '.join(errors[:2]) or 'no error line'}")
-    if "stepping" in log or "Transient op" in log:
-        raise Refusal(f"no direct operating point in {place}")
-    return printed(log)
-
-
 def cells_file(netlists, work):
     path = os.path.join(work, "cells.spice")
     with open(path, "w") as handle:
@@ -339,7 +323,7 @@ def device_current(structure, device, work, pdk_root, volts=BIAS):
     leaving = " + ".join(f"i(v{terminal})" for terminal in pad)
     lines += [".control", "set num_threads=1", "set numdgt=12", "op",
               f"let current_pa = {-structure.sense()}*1e12*({leaving})", "print current_pa", ".endc", ".end"]
-    figures = run_deck("\n".join(lines) + "\n", work, prepare(work, pdk_root))
+    figures = leakage_tests.run_ngspice("\n".join(lines) + "\n", work, pdk_root)
     if "current_pa" not in figures:
         raise Refusal(f"no current_pa printed in {os.path.relpath(work, ROOT)}")
     return figures["current_pa"]

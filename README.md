@@ -21,7 +21,10 @@ Two commands are used, and CI (`.ci/run`) calls exactly these on a clean clone.
 (`$FLOW_HOME`, default `/opt/orfs/flow`) on `block/config.mk` through the
 platform folder `platform/crest7/`, in a make of its own under
 `build/block/flow`, and fails when the router leaves a violation. The platform's
-own readme tells a user how to point `PLATFORM_DIR` at it.
+own readme tells a user how to point `PLATFORM_DIR` at it. `make compare`
+routes the same chain with the crest7 cells and with the kit's cells in the
+stock ihp-sg13g2 platform at several utilisations, into `build/compare/`. It
+runs twelve flows and is not part of CI.
 
 `make` stops at once, before anything is written, when `$PDK_ROOT` holds no
 `ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc`, and names both. Every Magic
