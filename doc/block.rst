@@ -145,7 +145,9 @@ Cells                                      512 BUF_X2, 544 INV_X1, 32 TIEL, 158 
 Wirelength after detailed routing          5072 um
 Router violations after the first pass     7, and 0 after the last
 Flow time, sum of the steps                42.9 s, of which detailed routing 23.1 s
-Via1 on a column and a track               2141 of 2144
+Via1 on a column and a track               2141 of 2144, counted once on the
+                                           DEF of the same run by a script that
+                                           is not committed
 =========================================  ==========================================
 
 The same netlist on the kit's ``sg13g2_buf_2``, ``sg13g2_inv_1`` and

@@ -33,17 +33,18 @@ exit or on an error line in its log (under `build/log/`) and prints those
 lines; a failed step leaves no GDS, LEF or layout of its cell in `build/`.
 
 `make views` copies the built LEF into `lef/`, the Liberty into `lib/`, the
-Verilog models into `verilog/` and the redrawn layouts into `cells/`. It is the only target that writes committed files, and it is run by
+Verilog models into `verilog/` and the redrawn layouts into `cells/` and
+`esd/`. It is the only target that writes committed files, and it is run by
 hand after a change to a drawing script or the template. It refuses, and
 copies nothing, when any layout is cut off, empty or has no prBoundary, or
 when the drawing failed; it copies only the views whose content changed
 (Magic's timestamp line is not counted).
 
 The whole `.ci/run`, on a fresh clone with an empty HOME and two cores
-(`taskset -c 0,1`), took 4 min 5 s, with 127 own tests and
-`signoff run signoff/crest7.toml`. Characterisation from the extracted
-netlists to both Liberty files took 55 s of it, measured apart with
-`make -j2` on the same two cores.
+(`taskset -c 6,7`), took 8 min 53 s: `make` 147 s, of which the block flow's
+steps 48 s, and `make test` 386 s, with 258 own tests and both sign-off
+configurations. The faults of `signoff/crest7.toml`, one of which routes the
+block again, took 251 s of the second part.
 
 ### The shared folder and the lock
 
@@ -95,5 +96,5 @@ and fault of the plan that is not built yet.
 | `lef/` | committed LEF, refreshed by `make views` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tests of the checks, their cases and planted faults |
-| `benches/` | sizing, review and cell benches, and the standby leakage bench of signoff |
-| `doc/` | design notes, sizing study and the design review |
+| `benches/` | sizing, review and cell benches, the standby leakage bench of signoff and the ESD leakage and capacitance benches |
+| `doc/` | design notes, sizing and leakage studies, characterisation, the platform and block plan, the ESD structures and the design review |
