@@ -293,15 +293,7 @@ def extract():
     """Netlists of every cell, from signoff extract or from ESD_BENCH_NETLISTS."""
     if NETLISTS:
         return {cell: os.path.join(NETLISTS, cell + ".spice") for cell in CELLS}
-    work = os.path.join(RUNS, "extract")
-    shutil.rmtree(work, ignore_errors=True)
-    result = subprocess.run(["signoff", "extract", "-j", "1", "--to", os.path.join(work, "netlists"),
-                             "--out", os.path.join(work, "log"), CONFIG, *CELLS],
-                            cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise Refusal(f"signoff extract exit {result.returncode}: "
-                      f"{(result.stdout + result.stderr).strip()[-300:]}")
-    return {cell: os.path.join(work, "netlists", cell + ".spice") for cell in CELLS}
+    return leakage_tests.extract(RUNS, CONFIG, CELLS)
 
 # ------------------------------------------------------------------------------
 # Second sources

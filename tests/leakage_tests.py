@@ -88,17 +88,17 @@ def run_ngspice(text, work, pdk_root):
 # Bench and devices
 # ------------------------------------------------------------------------------
 
-def extract():
+def extract(runs=RUNS, config=CONFIG, cells=CELLS):
     """Netlists written by signoff extract into a folder of their own."""
-    work = os.path.join(RUNS, "extract")
+    work = os.path.join(runs, "extract")
     shutil.rmtree(work, ignore_errors=True)
     result = subprocess.run(["signoff", "extract", "-j", "1", "--to", os.path.join(work, "netlists"),
-                             "--out", os.path.join(work, "log"), CONFIG, *CELLS],
+                             "--out", os.path.join(work, "log"), config, *cells],
                             cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise Refusal(f"signoff extract exit {result.returncode}: "
                       f"{(result.stdout + result.stderr).strip()[-300:]}")
-    return {cell: os.path.join(work, "netlists", cell + ".spice") for cell in CELLS}
+    return {cell: os.path.join(work, "netlists", cell + ".spice") for cell in cells}
 
 
 def bench_figures(deck_text, netlists, work, pdk_root):
