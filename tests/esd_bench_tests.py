@@ -5,7 +5,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -231,16 +230,6 @@ def header(pdk_root):
     return lines + [f".option seed={SEED}", f".temp {TEMPERATURE}", f".param vdd={SUPPLY}"]
 
 
-def prepare(work, pdk_root):
-    shutil.rmtree(work, ignore_errors=True)
-    os.makedirs(work)
-    spiceinit = os.path.join(pdk_root, KIT, "libs.tech", "ngspice", ".spiceinit")
-    if not os.path.isfile(spiceinit):
-        raise Refusal(f"no ngspice set-up of {KIT} under {pdk_root}")
-    shutil.copy(spiceinit, work)
-    return {**os.environ, "PDK_ROOT": pdk_root, "PDK": KIT, "OMP_NUM_THREADS": "1"}
-
-
 def printed(text):
     found = {}
     for line in text.splitlines():
@@ -266,7 +255,7 @@ def cells_file(netlists, work):
 
 def bench_figures(arguments, netlists, work, pdk_root, gmin=None):
     """What a bench command prints, run as signoff runs it."""
-    environment = prepare(work, pdk_root)
+    environment = leakage_tests.prepare(work, pdk_root)
     with open(os.path.join(work, "header.spice"), "w") as handle:
         handle.write("\n".join(header(pdk_root)) + "\n")
     environment.update({"SIGNOFF_NETLIST": cells_file(netlists, work),
