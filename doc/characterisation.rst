@@ -74,7 +74,11 @@ count it was given.
   edge's window, and charge returned over the falling edge's window, each
   divided by VDD, at the cell's stated grid point. These are
   ``rise_capacitance`` and ``fall_capacitance``, and ``capacitance`` is their
-  mean. A value that is not positive fails the run.
+  mean. A value that is not positive fails the run. This charge includes what
+  the cell couples back to its input after its output switches, so the figure
+  is larger than the load that the pin puts on its driver's 50% delay, and
+  OpenSTA therefore times paths slow at tt and ss, a listed miss
+  (``plan:check:path_timing``).
 - **Leakage.** An operating point for every input state, with gmin at
   1e-15. The figure is the static power drawn from VDD and from each input
   source, so gate tunnelling counts. ``cell_leakage_power`` is the mean over
@@ -225,9 +229,13 @@ ss      TIEL    3.965           tielo, 12.60      0.31
 
 INV_X1 and BUF_X2 are given at 0.07 ns and 0.01 pF or 0.02 pF. INV_X1 is
 slower than the PDK cell because its PMOS is 0.14 um long and its devices are
-narrower. The PDK's own sg13g2_inv_1, characterised here with the same driver,
-lies within 1% of the PDK's tables (section 11), so the difference is the
-cell's and not the characteriser's.
+narrower. The PDK figures are interpolated between points of its coarser grid,
+which lie far apart here (0.0186 and 0.0966 ns, 1 and 23.4 fF). That puts the
+PDK cell well below a direct run at this point, so the delay pairs in the
+table overstate the difference. Both inverters are compared on one bench, with
+one edge and load for both, in crest-bound Row Cells, section 2. The PDK's own
+sg13g2_inv_1, characterised here with the same driver, has a median within 1%
+of the PDK's tables (section 11).
 
 The figures that signoff does not simulate again were compared once with a
 second source, each in a test of ``make test``.
