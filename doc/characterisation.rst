@@ -229,10 +229,10 @@ ss      TIEL    3.965           tielo, 12.60      0.31
 
 INV_X1 and BUF_X2 are given at 0.07 ns and 0.01 pF or 0.02 pF. INV_X1 is
 slower than the PDK cell because its PMOS is 0.14 um long and its devices are
-narrower. The PDK figures are interpolated between points of its coarser grid,
-which lie far apart here (0.0186 and 0.0966 ns, 1 and 23.4 fF). That puts the
-PDK cell well below a direct run at this point, so the delay pairs in the
-table overstate the difference. Both inverters are compared on one bench, with
+narrower. The PDK's grid points lie far apart around this point (0.0186 and
+0.0966 ns, 1 and 23.4 fF), and the interpolation between them puts the PDK
+cell well below a direct run here, so the delay pairs in the table overstate
+the difference. Both inverters are compared on one bench, with
 one edge and load for both, in crest-bound Row Cells, section 2. The PDK's own
 sg13g2_inv_1, characterised here with the same driver, has a median within 1%
 of the PDK's tables (section 11).
